@@ -1,0 +1,35 @@
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+SEEDS ?= 40
+
+PYTHON ?= python3
+CELLS := fg_core fg_inswitch fg_outmux
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+SIM := $(PYTHON) tools/sim.py --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+
+.PHONY: netlist sim mc test signoff clean
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@test -s $@
+
+sim: netlist
+	@$(SIM) benches/ac.sp | grep -E '^(gain_db|vcm_error_mv|vout_cm_v|m5_headroom_v) ='
+	@$(SIM) benches/noise.sp | grep -E '^vn_nv ='
+
+mc: netlist
+	@$(PYTHON) tools/mc.py --corner ss_cold --vdd $(or $(VDD),1.62) --seeds $(SEEDS)
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/preamp.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+input-referred offset: the bridge EMF that nulls the output
+
+.include build/netlist/fg_core.spice
+.include build/netlist/fg_inswitch.spice
+.include build/netlist/fg_outmux.spice
+.include netlist/first_gauge.spice
+.include benches/bridge.spice
+.include benches/fixture.spice
+
+xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out
++ sel_bridge sel_short sel_drive sel_outp sel_outn first_gauge
+
+.control
+set num_threads=1
+dc vemf -20m 20m 0.1m
+let vout = v(outp) - v(outn)
+meas dc emf_null when vout=0
+let vos_mv = -emf_null*1000
+echo "vos_mv = $&vos_mv"
+.endc
+.end

@@ -1,0 +1,123 @@
+"""Figures from bench data files: python3 -m fg.post KIND [--dir DIR] [options].
+
+Every file is ngspice `wrdata` output with wr_singlescale and wr_vecnames. A figure
+prints as `name = number` only after every figure of the run is measured, so a
+failure prints none and exits non-zero.
+
+chain     DIR/chain.txt: time, emf, vout.
+testpath  DIR/testpath_outp.txt, DIR/testpath_outn.txt: time, vin, vout
+          (vin = test_in pad minus the reference, vout = test_out);
+          DIR/normal.txt: frequency and complex gp, gn, gd (outp, outn, outp - outn over emf)
+          at the tone frequency.
+cmloop    DIR/cmloop_CASE.txt: frequency and complex tian_v, tian_i, as
+          fg.measure.tian_loop_gain describes.
+"""
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from fg import measure
+from fg.measure import MeasureError
+
+
+def load(directory, name, columns):
+    path = directory / name
+    data = measure.read_wrdata(path)
+    return [measure.column(data, column, path) for column in columns]
+
+
+def require_complex(values, name):
+    if not np.iscomplexobj(values):
+        raise MeasureError(f"{name} is real: write the complex vector, not its magnitude")
+    return values
+
+
+def at_frequency(freq, values, target, name):
+    match = np.flatnonzero(np.abs(freq - target) <= 1e-6 * target)
+    if len(match) == 0:
+        raise MeasureError(f"{name}: no point at {target} Hz")
+    return values[match[0]]
+
+
+# benches
+
+def chain(directory, args):
+    time, emf, vout = load(directory, "chain.txt", ["time", "emf", "vout"])
+    emf_amplitude, _, _ = measure.sine_fit(time, emf, args.freq, args.start)
+    out_amplitude, _, _ = measure.sine_fit(time, vout, args.freq, args.start)
+    return [("gain_db", measure.gain_db(out_amplitude, emf_amplitude))]
+
+
+def testpath(directory, args):
+    freq, gp, gn, gd = load(directory, "normal.txt", ["frequency", "gp", "gn", "gd"])
+    normal = {}
+    for name, values in (("gp", gp), ("gn", gn), ("gd", gd)):
+        normal[name] = at_frequency(freq, require_complex(values, name), args.freq, "normal.txt")
+
+    reading = {}
+    for channel in ("outp", "outn"):
+        time, vin, vout = load(directory, f"testpath_{channel}.txt", ["time", "vin", "vout"])
+        reading[channel] = (measure.phasor(time, vout, args.freq, args.start)
+                            / measure.phasor(time, vin, args.freq, args.start))
+
+    figures = [("error_pct", 100 * (abs(reading["outp"]) / abs(normal["gp"]) - 1)),
+               ("error_pct", 100 * (abs(reading["outn"]) / abs(normal["gn"]) - 1))]
+    differential = measure.complex_difference(reading["outp"], reading["outn"])
+    figures.append(("diff_error_pct", 100 * (abs(differential) / abs(normal["gd"]) - 1)))
+    return figures
+
+
+def cmloop(directory, args):
+    margins, unity = [], []
+    for case in args.cases.split(","):
+        name = f"cmloop_{case}.txt"
+        freq, tian_v, tian_i = load(directory, name, ["frequency", "tian_v", "tian_i"])
+        try:
+            loop_gain = measure.tian_loop_gain(require_complex(tian_v, "tian_v"),
+                                               require_complex(tian_i, "tian_i"))
+            pm_deg, unity_hz = measure.phase_margin(freq, loop_gain)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+        margins.append(("pm_deg", pm_deg))
+        unity.append(("unity_hz", unity_hz))
+    return margins + unity
+
+
+KINDS = {"chain": chain, "testpath": testpath, "cmloop": cmloop}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fg.post", description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("kind", choices=sorted(KINDS))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="data folder, default $SIGNOFF_DIR")
+    parser.add_argument("--freq", type=float, default=22.5e3, help="tone frequency, Hz")
+    parser.add_argument("--start", type=float, help="start of the fit, s (chain, testpath)")
+    parser.add_argument("--cases", default="normal,pad_outp,pad_outn", help="cmloop cases")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("no data folder: give --dir or set SIGNOFF_DIR")
+    if args.kind in ("chain", "testpath") and args.start is None:
+        parser.error(f"{args.kind} needs --start")
+
+    try:
+        figures = KINDS[args.kind](pathlib.Path(args.dir), args)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except (MeasureError, OSError) as error:
+        print(f"fg.post {args.kind}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
