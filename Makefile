@@ -4,6 +4,8 @@ TEMP ?=
 SEEDS ?= 40
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CELLS := fg_core fg_inswitch fg_outmux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
