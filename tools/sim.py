@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run one bench deck in plain ngspice at a corner of the locked table."""
+"""Run one bench deck in plain ngspice at a corner of the locked table, or at a process corner."""
 import argparse
 import os
 import pathlib
@@ -12,14 +12,33 @@ LIMITS = ROOT / "signoff" / "preamp.limits.toml"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 RESCAP = {"typ": "typical", "high": "high", "low": "low"}
 PARAM = {"typ": "nom", "high": "high", "low": "low"}
+NOMINAL = {"vdd": 1.8, "temp": 27}
 
 
-def corner(name):
-    table = tomllib.loads(LIMITS.read_text())
-    for entry in table["corner"]:
+class CornerError(ValueError):
+    pass
+
+
+def corner(name, limits=LIMITS):
+    """The named corner of the locked table, or a process name (tt, ss, ff).
+
+    A process name takes res and cap as every locked corner of that process has them,
+    and 1.8 V, 27 C unless overridden.
+    """
+    table = tomllib.loads(pathlib.Path(limits).read_text())["corner"]
+    for entry in table:
         if entry["name"] == name:
-            return entry
-    sys.exit(f"sim: no corner {name} in {LIMITS.name}")
+            return dict(entry)
+    matches = [entry for entry in table if entry["process"] == name]
+    if not matches:
+        known = sorted({entry["name"] for entry in table} | {entry["process"] for entry in table})
+        raise CornerError(f"no corner or process {name} in {pathlib.Path(limits).name} "
+                          f"(known: {', '.join(known)})")
+    passives = {(entry["res"], entry["cap"]) for entry in matches}
+    if len(passives) != 1:
+        raise CornerError(f"the locked {name} corners differ in res and cap: {sorted(passives)}")
+    res, cap = passives.pop()
+    return {"name": name, "process": name, "res": res, "cap": cap, **NOMINAL}
 
 
 def header(entry, vdd, temp, seed):
@@ -41,24 +60,48 @@ def header(entry, vdd, temp, seed):
     return "\n".join(lines) + "\n"
 
 
+def swap_includes(lines, swaps):
+    """Replace `.include OLD` by `.include NEW` for each OLD=NEW; an OLD the deck lacks is an error."""
+    out = list(lines)
+    for old, new in swaps.items():
+        hits = [number for number, line in enumerate(out)
+                if line.split()[:2] == [".include", old]]
+        if not hits:
+            raise CornerError(f"the deck has no .include {old}")
+        for number in hits:
+            out[number] = f".include {new}"
+    return out
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="named corner or process (tt, ss, ff)")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--res", choices=sorted(RESCAP), help="override the corner's res")
+    parser.add_argument("--cap", choices=sorted(RESCAP), help="override the corner's cap")
     parser.add_argument("--seed", type=int, default=0, help="mismatch seed, 0 for none")
+    parser.add_argument("--swap", action="append", default=[], metavar="OLD=NEW",
+                        help="include NEW where the deck includes OLD (an extracted cell)")
     parser.add_argument("--dir", default=None, help="run folder")
     args = parser.parse_args()
 
-    entry = corner(args.corner)
+    try:
+        entry = corner(args.corner)
+        entry.update({key: value for key, value in (("res", args.res), ("cap", args.cap)) if value})
+        swaps = dict(item.split("=", 1) for item in args.swap)
+        deck = pathlib.Path(args.deck).resolve()
+        text = deck.read_text().splitlines()
+        title = text[0]
+        body = swap_includes([line for line in text[1:] if not line.lower().startswith(".lib")], swaps)
+    except (CornerError, ValueError, OSError) as error:
+        sys.exit(f"sim: {error}")
     vdd = args.vdd if args.vdd is not None else entry["vdd"]
     temp = args.temp if args.temp is not None else entry["temp"]
-    deck = pathlib.Path(args.deck).resolve()
-    text = deck.read_text().splitlines()
-    title, body = text[0], [line for line in text[1:] if not line.lower().startswith(".lib")]
 
-    run = pathlib.Path(args.dir or ROOT / "build" / "sim" / f"{deck.stem}_{args.corner}_{args.seed}")
+    tag = "_".join([deck.stem, args.corner, str(args.seed)] + (["extracted"] if swaps else []))
+    run = pathlib.Path(args.dir or ROOT / "build" / "sim" / tag)
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
                                     f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")

@@ -1,0 +1,31 @@
+gain of the preamp core alone at 22.5 kHz
+
+.include build/netlist/lvs/fg_core.spice
+
+xcore vdda 0 inp inn outp outn iref fg_core
+
+* supply and reference
+vdda vdda 0 {vdd}
+iref iref 0 10u
+rref iref 0 10meg
+cref iref 0 1p
+
+* 1 kOhm source on each input at the bridge common mode
+vcm cm 0 0.6
+vdp src_p cm dc 0 ac 0.5
+vdn src_n cm dc 0 ac -0.5
+rsp src_p inp 1k
+rsn src_n inn 1k
+
+* next stage
+cload_p outp 0 2p
+cload_n outn 0 2p
+
+.control
+set num_threads=1
+ac lin 1 22.5k 22.5k
+let vout = v(outp) - v(outn)
+meas ac gain_db find vdb(vout) at=22.5k
+echo "gain_db = $&gain_db"
+.endc
+.end
