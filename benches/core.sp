@@ -23,7 +23,7 @@ cload_n outn 0 2p
 
 .control
 set num_threads=1
-ac lin 1 22.5k 22.5k
+ac dec 20 1k 1meg
 let vout = v(outp) - v(outn)
 meas ac gain_db find vdb(vout) at=22.5k
 echo "gain_db = $&gain_db"
