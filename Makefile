@@ -1,21 +1,27 @@
 CORNER ?= tt
 VDD ?=
 TEMP ?=
+RES ?=
+CAP ?=
 SEEDS ?= 40
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CELLS := fg_core fg_inswitch fg_outmux
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lvs/fg_core.spice
+WIRES := build/netlist/fg_core_wires.spice
+EXTRACTED := build/extracted/fg_core.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
-SIM := $(PYTHON) tools/sim.py --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+POINT := --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP))
+SIM := $(PYTHON) tools/sim.py $(POINT)
 
-.PHONY: netlist layout sim mc test signoff clean
+.PHONY: netlist layout layout-png extract ext-sim sim mc crossings devices packages test signoff clean
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(WIRES)
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -28,6 +34,7 @@ build/netlist/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xs
 	$(XSCHEM) --tcl '$(XSCHEM_TCL); set lvs_ignore 1' -o build/netlist/lvs -N $*.spice $<
 	@test -s $@
 
+# drawn core
 layout: build/layout/fg_core.gds
 
 build/layout/fg_core.gds: layout/fg_core.tcl
@@ -35,18 +42,49 @@ build/layout/fg_core.gds: layout/fg_core.tcl
 	$(MAGIC) layout/fg_core.tcl </dev/null
 	@test -s $@
 
+# The PNG in doc/ is generated here and committed with its generator.
+layout-png: build/layout/fg_core.gds
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< doc/fg_core_layout.png
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): build/layout/fg_core.gds build/netlist/lvs/fg_core.spice signoff/preamp_core.toml
+	signoff extract signoff/preamp_core.toml fg_core
+	@test -s $@
+
+# The benches that build the core from its subcells take its wire loads from the extraction.
+$(WIRES): $(EXTRACTED) tools/wireloads.py
+	$(PYTHON) tools/wireloads.py $< $@
+
+# simulations
 sim: netlist
-	@$(SIM) benches/ac.sp | grep -E '^(gain_db|vcm_error_mv|vout_cm_v|m5_headroom_v) ='
+	@$(SIM) benches/ac.sp | grep -E '^(gain_db|vcm_error_mv|vout_cm_v) ='
 	@$(SIM) benches/noise.sp | grep -E '^vn_nv ='
+	@$(SIM) benches/devices.sp | grep -E '^(m5_headroom_mv|gm1_ms|gm3_ms) ='
+
+ext-sim: netlist
+	@$(PYTHON) tools/ext_sim.py $(POINT)
 
 mc: netlist
 	@$(PYTHON) tools/mc.py --corner ss_cold --vdd $(or $(VDD),1.62) --seeds $(SEEDS)
 
-test: netlist
+crossings: netlist
+	@$(PYTHON) tools/sweep.py crossings
+
+devices: netlist
+	@$(PYTHON) tools/sweep.py devices
+
+# checks
+packages:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: netlist packages
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
 	signoff run signoff/preamp.toml
+	signoff run signoff/preamp_core.toml
 
 clean:
 	rm -rf build

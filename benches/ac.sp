@@ -14,9 +14,6 @@ xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out
 set num_threads=1
 op
 let vcm_error_mv = ((v(outp) + v(outn))/2 - 0.5)*1000
-let vsd5 = v(vdda) - v(xfg.xcore.xamp.tail)
-let vdsat5 = abs(@m.xfg.xcore.xamp.xm5.msky130_fd_pr__pfet_01v8[vdsat])
-let m5_headroom_mv = (vsd5 - vdsat5)*1000
 let vout_cm_v = (v(outp) + v(outn))/2
 
 ac dec 20 1k 1meg
@@ -26,6 +23,5 @@ meas ac gain_db find vdb(vout) at=22.5k
 echo "gain_db = $&gain_db"
 echo "vcm_error_mv = $&op1.vcm_error_mv"
 echo "vout_cm_v = $&op1.vout_cm_v"
-echo "m5_headroom_mv = $&op1.m5_headroom_mv"
 .endc
 .end

@@ -12,7 +12,7 @@ xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out
 
 .control
 set num_threads=1
-dc vemf -20m 20m 0.1m
+dc vemf -10m 10m 0.5m
 let vout = v(outp) - v(outn)
 meas dc emf_null when vout=0
 let vos_mv = -emf_null*1000

@@ -30,3 +30,199 @@ When the DC ramp of the testpath bench missed the null, its measure failed but t
 ngspice control traps
 ---------------------
 ``if $var eq 'text'`` never matches in ngspice 45, so the benches compare strings with ``strcmp``. ``wrdata`` does not expand ``$var`` in a file name, but it does expand ``{$var}``.
+
+Core resized before drawing
+---------------------------
+The first core spent 30,000 um2 of gate on the pair, yet at ss_hot the pair's flicker was only 1.0 of 5.7 nV/rtHz. Its thermal noise and the loads' thermal noise were each about 3.5 nV/rtHz, and both fall with more tail current, of which 155 uA was unused. We swept the schematic core with the pair, load and tail sizes as parameters (ngspice .noise and .ac at ss_hot and ff_hot, run once outside the project's scripts) and kept the worst corner of each case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tail
+     - pair, a side
+     - loads
+     - pair and load gate, um2
+     - worst noise, nV/rtHz
+     - worst gain, dB
+   * - 280 uA
+     - 5000/3
+     - 200/20
+     - 38,000
+     - 5.81
+     - 38.6
+   * - 360 uA
+     - 3750/2
+     - 240/20
+     - 24,600
+     - 5.30
+     - 36.7
+   * - 360 uA
+     - 3000/2
+     - 280/20
+     - 23,200
+     - 5.62
+     - 37.3
+   * - 360 uA
+     - 2800/2 (chosen)
+     - 240/20
+     - 20,800
+     - 5.67
+     - 37.0
+   * - 360 uA
+     - 2500/2
+     - 240/20
+     - 19,600
+     - 5.72
+     - 36.8
+   * - 360 uA
+     - 3000/1.5
+     - 280/20
+     - 20,200
+     - 5.47
+     - 34.6
+   * - 360 uA
+     - 5000/2
+     - 100/20
+     - 24,000
+     - 4.65
+     - 31.0
+
+Narrow loads lower the loads' thermal noise, because their gm falls as their Vdsat rises, but at 1.62 V the outputs sit at 0.45 V and the loads then leave saturation: 100/20 um gave 31 dB, and the outputs' common mode rose to 0.66 V at ff_hot. A shorter pair loses gain through rds1 (34.6 dB at L = 1.5 um). We took 4 x 700/2 um a side, 240/20 um loads and 360 uA (36 bias units in M5, 720/1 um). 2500/2 um would have met 5.80 nV/rtHz with 1,200 um2 less, but with 1.4% of margin, too little for the extraction and the mismatch. The gate area of the pair and loads fell from 38,000 to 20,800 um2. Measured afterwards by ``signoff run signoff/preamp.toml`` on the extracted core: 5.59 nV/rtHz worst (ff_hot), 36.85 dB worst (ss_hot), 374 uA at tt.
+
+Crossing runs
+-------------
+Each block's shortest bench ran once on the schematic at the crossings of the supply, temperature and passive ranges, with ``make crossings`` (the command of each row below reruns ``make sim`` at that point; the other benches take the same point). The cmloop bench took the extracted core's wire loads. Every block works at every crossing, and no row is missed, so no case was added to the configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - gain, dB
+     - vcm error, mV
+     - noise, nV/rtHz
+     - CM phase margin, deg
+     - test path, %
+     - bridge switch, Ohm
+     - mux, Ohm
+   * - ``make sim CORNER=ss VDD=1.98 TEMP=-40``
+     - 40.10
+     - 52.1
+     - 4.28
+     - 80.6
+     - -0.02
+     - 16
+     - 466
+   * - ``make sim CORNER=ss VDD=1.98 TEMP=85``
+     - 39.10
+     - 54.5
+     - 5.53
+     - 81.0
+     - -0.05
+     - 23
+     - 698
+   * - ``make sim CORNER=ff VDD=1.62 TEMP=-40``
+     - 39.63
+     - -46.8
+     - 4.45
+     - 79.0
+     - -0.05
+     - 25
+     - 539
+   * - ``make sim CORNER=ff VDD=1.62 TEMP=85``
+     - 36.96
+     - -19.0
+     - 5.74
+     - 81.6
+     - -0.06
+     - 41
+     - 749
+   * - ``make sim CORNER=tt VDD=1.62 TEMP=27``
+     - 38.63
+     - -44.7
+     - 5.13
+     - 81.8
+     - -0.09
+     - 44
+     - 798
+   * - ``make sim CORNER=tt VDD=1.98 TEMP=27``
+     - 39.51
+     - 53.4
+     - 5.07
+     - 78.8
+     - -0.03
+     - 17
+     - 503
+   * - ``make sim CORNER=ff VDD=1.98 TEMP=-40 RES=high CAP=high``
+     - 40.10
+     - 52.7
+     - 4.40
+     - 81.2
+     - -0.03
+     - 9
+     - 333
+   * - ``make sim CORNER=ff VDD=1.98 TEMP=85 RES=high CAP=high``
+     - 37.27
+     - 62.4
+     - 5.67
+     - 81.3
+     - 0.03
+     - 19
+     - 504
+   * - ``make sim CORNER=ss VDD=1.62 TEMP=-40 RES=low CAP=low``
+     - 39.55
+     - -48.0
+     - 4.39
+     - 78.1
+     - -0.04
+     - 57
+     - 825
+   * - ``make sim CORNER=ss VDD=1.62 TEMP=85 RES=low CAP=low``
+     - 36.81
+     - -42.1
+     - 5.61
+     - 82.5
+     - -0.09
+     - 57
+     - 1088
+
+The worst gain is at slow devices with low passives and 85 C, 2.8 dB above the limit, and the worst noise at fast devices, 1.62 V and 85 C. The test path reads within 0.1% everywhere.
+
+Probes that an extracted core cannot answer
+-------------------------------------------
+Once the core is simulated from its extraction, its devices are renumbered and its inner nets are renamed, so the gm and noise-share probes of the noise bench and the tail probe of the ac bench would stop ngspice. Those decks now print only figures taken from ports and top-level nets. The device figures (M5's headroom, gm1, gm3 and the noise shares) moved to benches/devices.sp, which builds the core from its schematic subcells as the cmloop bench does, and ``make devices`` runs it at the five corners (M5 keeps at least 214 mV above Vdsat, at ss_cold).
+
+Wire loads of the benches that open the core
+--------------------------------------------
+The cmloop and devices benches build the core from its subcells, so they cannot use the extracted netlist itself. They take the subcells from the LVS netlist, which has no wire-load estimates, and add the wire loads on vbn, vbp, outp and outn from the extraction: ``make`` runs ``signoff extract`` on the drawn core and tools/wireloads.py sums every extracted capacitor that touches each of those nets into build/netlist/fg_core_wires.spice. A coupling capacitor counts on both of its nets. The drawn core has about 0.9 pF on vbn, 0.28 pF on vbp and 1.24 pF on each output, against the 100, 60 and 130 fF that were estimated, mostly the long output bands over the pair. Against the estimates, the phase margin fell by 1.2 degrees at most at the crossings.
+
+Offset bench too slow on the extracted core
+-------------------------------------------
+The extracted core carries each finger as a device, about 480 in all, and the offset bench's 401-point DC sweep took 100 s a sample, and the whole sign-off run took 6 minutes on 8 cores. The sweep now takes 0.5 mV steps over +-10 mV, and the run takes 1.4 minutes. On two samples the null moved by 0.2% at most against 0.1 mV steps, and a null outside the range still fails the run.
+
+A switch fault that the noise row did not catch
+-----------------------------------------------
+The first planted switch fault drew the bridge switches at L = 1.5 um for 0.15 um. Their on-resistance only rose four to seven times, because short-channel effects had been holding it up, and the noise reached 6.52 nV/rtHz at ss_hot, under the 7 nV/rtHz limit. The fault now draws them at W = 6 um for 60 um: about 820 Ohm at ss_hot and 7.47 nV/rtHz, which the noise row catches.
+
+A proc named snap broke the generators
+--------------------------------------
+The layout script's first grid function was a Tcl proc called ``snap``, which replaced Magic's own command. The kit's generators call ``snap internal`` and ``snap`` to save and restore the grid, so every gencell printed "wrong # args" and drew nothing usable. It is now ``ongrid``; no proc in the script may reuse a Magic command's name.
+
+Dummy gates left floating
+-------------------------
+The first extraction matched every device but had 31 nets against the schematic's 16: the dummy fingers' gates were open. The column that ties a dummy's gate to its outer source column stopped at the column's 0.23 um edge, while the generator's gate contact metal1 starts 0.165 um from the column centre, so 0.05 um of space was left between them. The tie now widens to 0.4 um at the gate bar's level.
+
+Resistor dummy with one end open
+--------------------------------
+LVS counted one more resistor chain than the schematic. The left dummy segment's strap to vss was drawn from its outer side and stopped 0.025 um short of the segment's end metal, so the dummy hung from vss by one end and was not dropped as shorted. The strap now starts on the far side of the end metal; both dummies have both ends on vss and LVS drops them.
+
+Via1 on the generators' columns
+-------------------------------
+Magic's full rules flagged 896 via1s with less than 0.03 um of metal1 past them (via.5a). The generators' source/drain columns are 0.23 um wide and a via1 is 0.26 um, so the column never covers the via's full edge, however long it runs. Every drop into a band is now painted 0.26 um wide over the column.
+
+Two wells in one pair
+---------------------
+Each row of the pair is one generator cell with its own n-well, and with the gates facing the channel between the rows the two wells stopped 1.2 um apart (nwell.2a wants 1.27 um). Both wells are on tail, so the script fills the channel with n-well and the pair sits in one well.
+
+Stale cells in the working folder
+---------------------------------
+While trying the generators, a .mag left in the folder by an earlier run was loaded in place of a new cell, and the generator reused an empty subcell from disk. The script saves no .mag and writes only build/layout/fg_core.gds, so ``make layout`` starts from nothing each time.

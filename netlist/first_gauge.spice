@@ -7,13 +7,16 @@
 xinswitch vdda vddd vss bridge_p bridge_n test_in inp inn sel_bridge sel_short sel_drive fg_inswitch
 xcore vdda vss inp inn outp outn iref fg_core
 xoutmux vddd vss outp outn test_out sel_outp sel_outn fg_outmux
+xwires vss inp inn outp outn test_out iref first_gauge_wires
+
+.ends first_gauge
 
 * wire loads between the blocks
+.subckt first_gauge_wires vss inp inn outp outn test_out iref
 cwire_inp inp vss 120f
 cwire_inn inn vss 120f
 cwire_outp outp vss 150f
 cwire_outn outn vss 150f
 cwire_test_out test_out vss 100f
 cwire_iref iref vss 50f
-
-.ends first_gauge
+.ends first_gauge_wires

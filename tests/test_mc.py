@@ -2,23 +2,26 @@ import pathlib
 import sys
 import unittest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
 import mc  # noqa: E402
+from fg import runs  # noqa: E402
 
 
 class Figures(unittest.TestCase):
     def test_known_values(self):
         text = "gain_db             =  4.1e+01\ngain_db = 41.2233\nvcm_error_mv = -3.5\n"
-        self.assertEqual(mc.figures(text, ["gain_db", "vcm_error_mv"]),
+        self.assertEqual(runs.figures(text, ["gain_db", "vcm_error_mv"]),
                          {"gain_db": 41.2233, "vcm_error_mv": -3.5})
 
     def test_missing_figure_fails(self):
         with self.assertRaises(ValueError):
-            mc.figures("gain_db = 41\n", ["gain_db", "vcm_error_mv"])
+            runs.figures("gain_db = 41\n", ["gain_db", "vcm_error_mv"])
 
     def test_garbled_figure_fails(self):
         with self.assertRaises(ValueError):
-            mc.figures("gain_db = 41\nvcm_error_mv = \n", ["gain_db", "vcm_error_mv"])
+            runs.figures("gain_db = 41\nvcm_error_mv = \n", ["gain_db", "vcm_error_mv"])
 
     def test_bounds_come_from_the_locked_rows(self):
         limits = mc.bounds()

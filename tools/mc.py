@@ -2,28 +2,15 @@
 """Fixed-seed mismatch run of the ac bench at low supply: every sample and the count that pass."""
 import argparse
 import pathlib
-import re
-import subprocess
 import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from fg.runs import RunError, run_all  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "preamp.limits.toml"
 ROWS = {"gain_db": "lowsupply_gain", "vcm_error_mv": "lowsupply_cm"}
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def figures(text, names):
-    """The last value printed as `name = number` for each name; a missing or garbled one raises."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"no figure {', '.join(missing)}")
-    return found
 
 
 def bounds():
@@ -44,16 +31,17 @@ def main():
     args = parser.parse_args()
 
     limits = bounds()
+    seeds = range(1, args.seeds + 1)
+    jobs = [{"deck": "benches/ac.sp", "names": list(ROWS), "corner": args.corner, "vdd": args.vdd,
+             "seed": seed, "folder": ROOT / "build" / "mc" / f"seed{seed}"} for seed in seeds]
+    try:
+        results = run_all(jobs)
+    except RunError as error:
+        sys.exit(f"mc: {error}")
+
     count = 0
     print(f"{'seed':>4} {'gain_db':>9} {'vcm_error_mv':>13}  pass")
-    for seed in range(1, args.seeds + 1):
-        run = subprocess.run([sys.executable, str(ROOT / "tools" / "sim.py"), "benches/ac.sp",
-                              "--corner", args.corner, "--vdd", str(args.vdd), "--seed", str(seed),
-                              "--dir", str(ROOT / "build" / "mc" / f"seed{seed}")],
-                             cwd=ROOT, capture_output=True, text=True)
-        if run.returncode:
-            sys.exit(f"mc: seed {seed} failed\n{run.stderr}")
-        values = figures(run.stdout, list(ROWS))
+    for seed, values in zip(seeds, results):
         good = passes(values, limits)
         count += good
         print(f"{seed:4d} {values['gain_db']:9.3f} {values['vcm_error_mv']:13.2f}  {'yes' if good else 'no'}")

@@ -1,5 +1,5 @@
 fg_inswitch block bench: on-resistance, vtref, idle current, break-before-make
-.include /work/main/build/netlist/fg_inswitch.spice
+.include build/netlist/fg_inswitch.spice
 
 * supplies
 Vdda vdda 0 {vdd}

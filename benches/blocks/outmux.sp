@@ -1,5 +1,5 @@
 fg_outmux block bench: on resistance, off load and off leakage
-.include /work/main/build/netlist/fg_outmux.spice
+.include build/netlist/fg_outmux.spice
 .param vcm={vdd*5/18}
 
 * supplies, signal level and select levels

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Gain and noise of the whole chain at one corner, with the core extracted beside the core as drawn in xschem."""
+import argparse
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from fg.runs import RunError, run_all  # noqa: E402
+
+SCHEMATIC = "build/netlist/fg_core.spice"
+EXTRACTED = "build/extracted/fg_core.spice"
+FIGURES = {"benches/ac.sp": ["gain_db", "vcm_error_mv"], "benches/noise.sp": ["vn_nv"]}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--res")
+    parser.add_argument("--cap")
+    args = parser.parse_args()
+
+    if not (ROOT / EXTRACTED).is_file():
+        sys.exit(f"ext-sim: no {EXTRACTED}; run make layout extract first")
+    point = {key: value for key, value in vars(args).items() if value is not None}
+    views = {"schematic": [], "extracted": [f"{SCHEMATIC}={EXTRACTED}"]}
+    jobs = [{"deck": deck, "names": names, "swaps": swaps, **point}
+            for swaps in views.values() for deck, names in FIGURES.items()]
+    try:
+        results = run_all(jobs)
+    except RunError as error:
+        sys.exit(f"ext-sim: {error}")
+
+    table = {view: {} for view in views}
+    for job, values in zip(jobs, results):
+        view = "extracted" if job["swaps"] else "schematic"
+        table[view].update(values)
+    where = ", ".join(f"{key} {value}" for key, value in point.items())
+    print(f"whole chain at {where}: core from its schematic and from its extraction")
+    print(f"{'figure':<14}{'schematic':>11}{'extracted':>11}")
+    for names in FIGURES.values():
+        for name in names:
+            print(f"{name:<14}{table['schematic'][name]:>11.3f}{table['extracted'][name]:>11.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,14 +2,14 @@
 
 first-gauge is a low-noise preamplifier for the 2 kOhm piezoresistive Wheatstone bridge of a two-axis MEMS compass, on SKY130. It is a single-stage, open-loop, fully differential PMOS pair (pfet_01v8_lvt) on long nfet_01v8 loads, with a continuous-time common-mode loop that holds the outputs at vdda x 5/18 (0.5 V at 1.8 V). The pair is sized so that its own thermal noise, and not a second stage, sets the noise, as in Low noise CMOS amplifier for a piezoresistive magnetic field sensor, Section III. Input switches and an output mux give production test access through one test-input pad and one test-output pad.
 
-The whole chain exists as transistors and is judged at every corner on the schematic. The layout, the Python model and the test controller are not built yet (see Status).
+The whole chain exists as transistors. The core (input pair, common-mode loop and bias) is drawn in Magic, and every row of the whole chain is judged at every corner with the core extracted and the switches and mux as schematics. The Python model and the test controller are not built yet (see Status).
 
 ## Block diagram
 
 ```
              +------------- fg_inswitch ----------------+      +---------------- fg_core ------------------+
 bridge_p ----| S_bp ---+                                |      | fg_bias: 10 uA iref -> vbp (PMOS diode)    |
-test_in  ----| S_dp ---+--> inp ------------------------|----->| fg_amp : M1/M2 lvt pair, M5 tail 280 uA    |--> outp --+-- 2 pF
+test_in  ----| S_dp ---+--> inp ------------------------|----->| fg_amp : M1/M2 lvt pair, M5 tail 360 uA    |--> outp --+-- 2 pF
              | S_sp, S_sn: inp, inn to vtref (short)    |      |          M3/M4 loads, Miller caps to vbn   |--> outn --+-- 2 pF
 bridge_n ----| S_bn ---+--> inn ------------------------|----->| fg_cmfb: Rs//Cs sense, vcm_ref divider,    |           |
              | S_tn: vtref to inn (drive)               |      |          error amplifier -> vbn            |           |
@@ -22,34 +22,55 @@ bridge_n ----| S_bn ---+--> inn ------------------------|----->| fg_cmfb: Rs//Cs
 
 ## Results
 
-Every figure below is from the schematic netlists with estimated wire loads, made by `signoff run signoff/preamp.toml` on this tree. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). No figure yet comes from an extracted layout or from the model.
+Every figure below was made by `signoff run signoff/preamp.toml` on this tree, with fg_core simulated from its extraction and fg_inswitch and fg_outmux from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). No figure yet comes from the model.
 
 | row | limit | worst | where | tt |
 |---|---|---|---|---|
-| differential gain at 22.5 kHz | at least 34 dB | 38.58 dB | ff_hot | 41.22 dB |
-| input-referred noise at 22.5 kHz | at most 7 nV/rtHz | 5.80 nV/rtHz | ff_hot | 5.17 nV/rtHz |
-| offset, mean and 3 sigma of 40 samples | within 6 mV | 0.33 mV | tt | 0.33 mV |
-| gain on every mismatch sample, 1.62 V, -40 C | at least 34 dB | 41.50 dB | ss_cold, 40 samples | |
-| output common mode minus 0.5 V, every sample | within 100 mV | -61.7 mV | ss_cold, 40 samples | |
-| common-mode loop phase margin (2 pF, pad on outp, pad on outn) | at least 55 deg | 76.6 deg | ff_hot, pad | 79.6 deg |
-| gain through the test pads against the normal path | within 2 % | -0.46 % | ss_hot, outn | -0.30 % |
-| supply current, normal mode | at most 450 uA | 294.5 uA | tt | 294.5 uA |
-| whole chain from power-up, 50 uT tone | at least 34 dB | 38.58 dB | ff_hot | 41.22 dB |
-| start-up to 10 mV of the final output common mode | at most 100 us | 14.9 us | ss_cold | 10.6 us |
-| PSRR at 22.5 kHz, worst of 40 samples (stretch) | at least 70 dB | 84.4 dB | tt | 84.4 dB |
+| differential gain at 22.5 kHz | at least 34 dB | 36.85 dB | ss_hot | 39.29 dB |
+| input-referred noise at 22.5 kHz | at most 7 nV/rtHz | 5.59 nV/rtHz | ff_hot | 5.01 nV/rtHz |
+| offset, mean and 3 sigma of 40 samples | within 6 mV | -0.54 mV | tt | -0.54 mV |
+| gain on every mismatch sample, 1.62 V, -40 C | at least 34 dB | 39.58 dB | ss_cold, 40 samples | |
+| output common mode minus 0.5 V, every sample | within 100 mV | -66.6 mV | ss_cold, 40 samples | |
+| common-mode loop phase margin (2 pF, pad on outp, pad on outn) | at least 55 deg | 76.7 deg | ff_cold, pad | 80.1 deg |
+| gain through the test pads against the normal path | within 2 % | -0.21 % | ss_hot | -0.13 % |
+| supply current, normal mode | at most 450 uA | 374.4 uA | tt | 374.4 uA |
+| whole chain from power-up, 50 uT tone | at least 34 dB | 36.85 dB | ss_hot | 39.29 dB |
+| start-up to 10 mV of the final output common mode | at most 100 us | 17.5 us | ss_cold | 12.1 us |
+| PSRR at 22.5 kHz, worst of 40 samples (stretch) | at least 70 dB | 79.7 dB | tt | 79.7 dB |
 
-The noise bench also prints each device group's share. At ss_hot, the noise corner, the pair gives 3.60 nV/rtHz thermal and 1.01 flicker, the loads 3.50 thermal and 2.16 flicker, and the two bridge switches 1.38 (signoff run, ss_hot, schematic).
+The binding gain and noise rows, with the core from its schematic beside its extraction, were made by `make layout ext-sim CORNER=<corner>` (the switches and mux are schematics in both):
+
+| corner | gain, schematic | gain, extracted | noise, schematic | noise, extracted |
+|---|---|---|---|---|
+| tt | 39.27 dB | 39.29 dB | 5.09 nV/rtHz | 5.01 nV/rtHz |
+| ss_cold | 39.71 dB | 39.77 dB | 4.39 nV/rtHz | 4.32 nV/rtHz |
+| ss_hot | 36.97 dB | 36.85 dB | 5.61 nV/rtHz | 5.54 nV/rtHz |
+| ff_cold | 39.94 dB | 40.04 dB | 4.40 nV/rtHz | 4.32 nV/rtHz |
+| ff_hot | 37.13 dB | 37.10 dB | 5.67 nV/rtHz | 5.59 nV/rtHz |
+
+The drawn core alone is signed off by `signoff run signoff/preamp_core.toml`: DRC clean in KLayout and Magic, LVS matched, 54,627 um2 (296 x 185 um), and core_gain (1 kOhm source on each input, 2 pF on each output) of 36.85 dB at ss_hot and 39.29 dB at tt, extracted.
+
+![fg_core layout](doc/fg_core_layout.png)
+
+`make devices` prints each device group's share of the noise from a bench that builds the core from its schematic subcells. At ss_hot the pair gives 3.50 nV/rtHz thermal and 1.65 flicker, the loads 3.24 thermal and 2.02 flicker, and the two bridge switches 1.38. The tail keeps 214 mV above Vdsat at ss_cold.
 
 ## Tools and set-up
 
-The project needs ngspice 45, xschem, the SKY130 kit under `PDK_ROOT`, Python 3.11 with numpy and pytest, and the sign-off command `signoff`, which is installed on the machine and is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that fails stands in `signoff/pending`.
+The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the SKY130 kit under `PDK_ROOT`, Python 3.11 with numpy and pytest (`make test` installs them from requirements.txt where they are missing), and the sign-off command `signoff`, which is installed on the machine and is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that fails stands in `signoff/pending`.
+
+On a fresh clone, `make test` builds everything from source (netlists, the drawn core and its extraction) and runs the tests, and `make signoff` signs off both configurations.
 
 | command | what it does |
 |---|---|
-| `make sim` | gain, noise and output common mode with the bridge model; `CORNER`, `VDD` and `TEMP` override tt, 1.8 V and 27 C, for example `make sim CORNER=ss_hot VDD=1.62 TEMP=85` |
-| `make test` | netlists every cell from xschem and runs the tests of the measurement code |
+| `make sim` | gain, noise and output common mode with the bridge model, and the tail's headroom and the gm of the pair and loads. `CORNER` takes a named corner (tt, ss_cold, ...) or a process (tt, ss, ff, with res and cap as the locked corners of that process have them); `VDD`, `TEMP`, `RES` and `CAP` override, for example `make sim CORNER=ss VDD=1.62 TEMP=-40` |
 | `make mc` | the fixed-seed mismatch run at ss_cold and 1.62 V (`VDD` overrides), printing every sample and the count that pass |
-| `make signoff` | `signoff run signoff/preamp.toml` |
+| `make layout` | Magic draws the core from layout/fg_core.tcl into build/layout/fg_core.gds |
+| `make layout ext-sim` | draws the core, extracts it and reruns gain and noise of the whole chain with the core extracted, beside the schematic core (`CORNER`, `VDD` and `TEMP` as for `make sim`) |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges |
+| `make devices` | device figures and noise shares at the five corners |
+| `make layout-png` | renders doc/fg_core_layout.png from the GDS (KLayout, through `PYTHON_EXE`); the PNG is committed with this generator |
+| `make test` | netlists every cell, draws and extracts the core, and runs the tests |
+| `make signoff` | `signoff run` on signoff/preamp.toml and signoff/preamp_core.toml |
 
 ## Ports of the top (netlist/first_gauge.spice)
 
@@ -70,11 +91,16 @@ The project needs ngspice 45, xschem, the SKY130 kit under `PDK_ROOT`, Python 3.
 |---|---|
 | xschem | leaf cells and fg_core, one block a file |
 | netlist | the hand-written top |
-| benches | one ngspice deck for each bench, the bridge model and the shared fixture; blocks/ holds block benches |
-| fg | measurement code used by the benches (sine fit, zero crossing, Tian loop gain) |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | design review table and design notes |
+| layout | the Magic script that draws fg_core |
+| benches | one ngspice deck for each bench, the bridge model, the shared fixture and the top opened at vbn; blocks/ holds block benches |
+| fg | measurement code used by the benches (sine fit, zero crossing, Tian loop gain) and the runner of plain decks |
+| tools | plain ngspice runs at a corner, the mismatch run, the sweeps, the extracted wire loads and the layout picture |
+| signoff | the two configurations, the locked limits and the pending list |
+| tests | tests of the measurement code, the tools and the make targets; cases/ holds their inputs and the planted faults |
+| doc | design review table, design notes and the layout picture |
 
 ## Status
 
-`signoff/pending` lists every row and part not met or not built: the drawn core and its extracted configuration, the Python model, the test controller with its flow, the four planted faults and the datasheet. CI prints it on every run.
+`signoff/pending` lists every row and part not met or not built: the Python model, the test controller with its flow and the logic fault, the test path through the controller, and the datasheet. CI prints it on every run.
+
+Three faults are planted, each a patch that the faults check applies to a copy: the bridge switches drawn at W = 6 um (caught by the noise row), the mux's transmission gates driven with the wrong polarity (caught by the gain row), and the pair's drains strapped to the wrong outputs in the layout script (caught by lvs).
