@@ -1,3 +1,6 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CORNER ?= tt
 VDD ?=
 TEMP ?=

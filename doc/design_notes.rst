@@ -193,7 +193,7 @@ Once the core is simulated from its extraction, its devices are renumbered and i
 
 Wire loads of the benches that open the core
 --------------------------------------------
-The cmloop and devices benches build the core from its subcells, so they cannot use the extracted netlist itself. They take the subcells from the LVS netlist, which has no wire-load estimates, and add the wire loads on vbn, vbp, outp and outn from the extraction: ``make`` runs ``signoff extract`` on the drawn core and tools/wireloads.py sums every extracted capacitor that touches each of those nets into build/netlist/fg_core_wires.spice. A coupling capacitor counts on both of its nets. The drawn core has about 0.9 pF on vbn, 0.28 pF on vbp and 1.24 pF on each output, against the 100, 60 and 130 fF that were estimated, mostly the long output bands over the pair. Against the estimates, the phase margin fell by 1.2 degrees at most at the crossings.
+The cmloop and devices benches build the core from its subcells, so they cannot use the extracted netlist itself. They take the subcells from the LVS netlist, which has no wire-load estimates, and add the wire loads on vbn, vbp, outp and outn from the extraction: ``make`` runs ``signoff extract`` on the drawn core and tools/wireloads.py sums every extracted capacitor that touches each of those nets into build/netlist/fg_core_wires.spice. A coupling capacitor counts on both of its nets. The drawn core has about 0.9 pF on vbn, 0.28 pF on vbp and 1.24 pF on each output, against the 100, 60 and 130 fF that were estimated, mostly the long output bands over the pair. Against the estimates, the phase margin fell by 1.2 degrees at most at the crossings. The xschem cells keep their own wire-load estimates, marked lvs_ignore, for the schematic runs of ``make sim`` and ``make ext-sim``. The sign-off runs of the whole chain and of the core take the extracted netlist instead.
 
 Offset bench too slow on the extracted core
 -------------------------------------------

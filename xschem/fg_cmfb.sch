@@ -13,7 +13,7 @@ C {ipin.sym} 0 -120 0 0 {name=p5 lab=vbp}
 C {opin.sym} 0 -90 0 0 {name=p6 lab=vbn}
 
 T {sense, 500 kOhm a side} 160 0 0 0 0.3 0.3 {}
-T {4 x 125 kOhm: large against the 60 kOhm of rds, so gain drops under 1 dB} 160 30 0 0 0.2 0.2 {}
+T {4 x 125 kOhm: large against the 36 kOhm of rds1 // rds3, so gain drops under 1 dB} 160 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=RSp1 W=0.35 L=125 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 160 0 0 {name=RSp2 W=0.35 L=125 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 220 0 0 {name=RSp3 W=0.35 L=125 model=res_high_po spiceprefix=X mult=1}
