@@ -54,6 +54,14 @@ class SweepTable(unittest.TestCase):
         with self.assertRaises(KeyError):
             sweep.table([("tt", None, None, None)], benches, [{"vn_nv": [5.0]}])
 
+    def test_signoff_benches_keep_their_post_options(self):
+        self.assertEqual(sweep.signoff_bench("cmloop"), ("benches/cmloop.sp", ["cmloop"]))
+        self.assertEqual(sweep.signoff_bench("ac"), ("benches/ac.sp", None))
+        deck, post = sweep.signoff_bench("testpath")
+        self.assertEqual(post[:2], ["testpath", "--start"])
+        with self.assertRaises(KeyError):
+            sweep.signoff_bench("nobench")
+
     def test_labels_are_make_lines(self):
         self.assertEqual(sweep.label("ff", 1.98, 85, "high"), "make sim CORNER=ff VDD=1.98 TEMP=85 RES=high CAP=high")
         self.assertEqual(sweep.label("ss", 1.98, -40, None), "make sim CORNER=ss VDD=1.98 TEMP=-40")

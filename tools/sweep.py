@@ -2,6 +2,7 @@
 """Benches at a set of points, outside sign-off: one row of worst figures for each point."""
 import argparse
 import pathlib
+import shlex
 import sys
 import tomllib
 
@@ -10,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from fg.runs import RunError, run_all, worst  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "preamp.limits.toml"
+CONFIG = ROOT / "signoff" / "preamp.toml"
 
 # Crossings of the specification's ranges: process, vdd, temp, and res and cap where they
 # differ from the locked corners of that process (passives against transistors).
@@ -21,12 +23,22 @@ CROSSINGS = [
     ("ss", 1.62, -40, "low"), ("ss", 1.62, 85, "low"),
 ]
 
+
+def signoff_bench(name):
+    """Deck and fg.post options of a bench of signoff/preamp.toml, so both run it alike."""
+    for entry in tomllib.loads(CONFIG.read_text())["bench"]:
+        if entry["name"] == name:
+            post = entry.get("post")
+            return entry["deck"], shlex.split(post.split("fg.post", 1)[1]) if post else None
+    raise KeyError(f"no bench {name} in {CONFIG.name}")
+
+
 # bench: deck, post step, and each figure with the direction of its worst value
 BLOCKS = {
-    "ac": ("benches/ac.sp", None, {"gain_db": "low", "vcm_error_mv": "zero"}),
-    "noise": ("benches/noise.sp", None, {"vn_nv": "high"}),
-    "cmloop": ("benches/cmloop.sp", ["cmloop"], {"pm_deg": "low"}),
-    "testpath": ("benches/testpath.sp", ["testpath", "--start", "44.4444e-6"], {"error_pct": "zero"}),
+    "ac": (*signoff_bench("ac"), {"gain_db": "low", "vcm_error_mv": "zero"}),
+    "noise": (*signoff_bench("noise"), {"vn_nv": "high"}),
+    "cmloop": (*signoff_bench("cmloop"), {"pm_deg": "low"}),
+    "testpath": (*signoff_bench("testpath"), {"error_pct": "zero"}),
     "inswitch": ("benches/blocks/inswitch.sp", None, {"ron_bridge_ohm": "high", "bbm_ns": "low"}),
     "outmux": ("benches/blocks/outmux.sp", None, {"ron_outp_ohm": "high", "ron_outn_ohm": "high"}),
 }
