@@ -14,6 +14,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CELLS := fg_core fg_inswitch fg_outmux
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lvs/fg_core.spice
+CONTROLLER := build/fg_testctl.vvp
+IVERILOG ?= /usr/local/bin/iverilog
 WIRES := build/netlist/fg_core_wires.spice
 EXTRACTED := build/extracted/fg_core.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -22,9 +24,15 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 POINT := --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP))
 SIM := $(PYTHON) tools/sim.py $(POINT)
 
-.PHONY: netlist layout layout-png extract ext-sim sim mc crossings devices packages test signoff clean
+.PHONY: netlist layout layout-png extract ext-sim sim mc testmode crossings devices packages test signoff clean
 
-netlist: $(NETLISTS) $(WIRES)
+netlist: $(NETLISTS) $(WIRES) $(CONTROLLER)
+
+# The controller runs in ngspice through d_cosim. ngspice's Icarus library reads
+# files of Icarus 13, the one in /usr/local/bin.
+$(CONTROLLER): rtl/fg_testctl.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $<
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -67,6 +75,9 @@ sim: netlist
 
 ext-sim: netlist
 	@$(PYTHON) tools/ext_sim.py $(POINT)
+
+testmode: netlist
+	@$(PYTHON) tools/testmode.py $(POINT)
 
 mc: netlist
 	@$(PYTHON) tools/mc.py --corner ss_cold --vdd $(or $(VDD),1.62) --seeds $(SEEDS)

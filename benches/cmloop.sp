@@ -6,6 +6,7 @@ common-mode loop gain by Tian's method, with and without the pad on either outpu
 .include benches/open_chain.spice
 .include benches/bridge.spice
 .include benches/fixture.spice
+.include benches/static_mode.spice
 
 xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out
 + sel_bridge sel_short sel_drive sel_outp sel_outn vbn vbn_loop first_gauge_open

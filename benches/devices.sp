@@ -6,6 +6,7 @@ device figures of the core: tail headroom, gm of the pair and loads, noise share
 .include benches/open_chain.spice
 .include benches/bridge.spice
 .include benches/fixture.spice
+.include benches/static_mode.spice
 
 * The extracted core renumbers its devices, so these probes need the schematic subcells.
 xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out

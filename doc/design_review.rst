@@ -109,6 +109,21 @@ Cases 15 to 19 and 23 come from a review of the first circuit and of the plan fo
      - serious
      - The two circuit faults are in fg_inswitch (bridge switches at W = 6 um, fails noise) and fg_outmux (transmission gates driven with the wrong polarity, fails gain); the layout fault patches the layout script and fails lvs.
      - faults check of both configurations, run with the layout key in
+   * - 20
+     - d_cosim with Icarus runs once per ngspice process. A second analysis after ``reset`` prints "This VVP simulation has already run and can not be reused" and leaves the controller's outputs at 0, and two transients hang. The testpath bench ran an .ac, then a null and a tone transient for each channel.
+     - serious
+     - Every bench that carries the controller runs exactly one analysis and sets ``minutes``. The testpath bench is one transient: reset, inputs shorted and read at the pad, the null ramp with the tester's hold, the tone on each mux channel and the normal path from the bridge. The chain bench carries the controller from power-up.
+     - testpath_gain and the function and start-up rows in ``signoff run signoff/preamp.toml``; ``make testmode``
+   * - 21
+     - tools/sim.py neither expanded $ROOT nor placed the controller's compiled file in its run folder as signoff does, so ``make testmode`` would fail or hang on a clean clone.
+     - moderate
+     - tools/sim.py links each sim_args file into the run folder under its lower-case name, makes other $ROOT paths absolute, stops on a missing file, empties its run folder first and has a time-out.
+     - ``make testmode`` on a clean clone with a time-out (tests/test_runs.py)
+   * - 22
+     - A model bench that lists fg_core alone cannot simulate the switches' noise term.
+     - minor
+     - The model bench lists fg_core and fg_inswitch.
+     - model_noise row
    * - 23
      - On a fresh clone, ``make test`` stopped with "No module named pytest", because only .ci/run installed the Python packages.
      - moderate

@@ -5,10 +5,9 @@ prints as `name = number` only after every figure of the run is measured, so a
 failure prints none and exits non-zero.
 
 chain     DIR/chain.txt: time, emf, vout.
-testpath  DIR/testpath_outp.txt, DIR/testpath_outn.txt: time, vin, vout
-          (vin = test_in pad minus the reference, vout = test_out);
-          DIR/normal.txt: frequency and complex gp, gn, gd (outp, outn, outp - outn over emf)
-          at the tone frequency.
+testpath  DIR/testpath.txt: time, segment, vin (test_in), vout (test_out), emf, vp, vn
+          (outp, outn). Segment 1 is drive mode on the outp channel, 2 on outn, 3 the
+          normal path from the bridge; other rows are 0. Each segment is whole tone cycles.
 cmloop    DIR/cmloop_CASE.txt: frequency and complex tian_v, tian_i, as
           fg.measure.tian_loop_gain describes.
 """
@@ -36,13 +35,6 @@ def require_complex(values, name):
     return values
 
 
-def at_frequency(freq, values, target, name):
-    match = np.flatnonzero(np.abs(freq - target) <= 1e-6 * target)
-    if len(match) == 0:
-        raise MeasureError(f"{name}: no point at {target} Hz")
-    return values[match[0]]
-
-
 # benches
 
 def chain(directory, args):
@@ -52,22 +44,38 @@ def chain(directory, args):
     return [("gain_db", measure.gain_db(out_amplitude, emf_amplitude))]
 
 
+def segment_phasors(time, segment, columns, number, freq, name):
+    """Phasors of each column over the rows of one segment, which must be one run of rows."""
+    rows = np.flatnonzero(segment == number)
+    if len(rows) < 2:
+        raise MeasureError(f"{name}: no segment {number}")
+    if rows[-1] - rows[0] + 1 != len(rows):
+        raise MeasureError(f"{name}: segment {number} is not one run of rows")
+    t = time[rows]
+    return [measure.phasor(t, values[rows], freq, t[0]) for values in columns]
+
+
 def testpath(directory, args):
-    freq, gp, gn, gd = load(directory, "normal.txt", ["frequency", "gp", "gn", "gd"])
-    normal = {}
-    for name, values in (("gp", gp), ("gn", gn), ("gd", gd)):
-        normal[name] = at_frequency(freq, require_complex(values, name), args.freq, "normal.txt")
+    name = "testpath.txt"
+    time, segment, vin, vout, emf, vp, vn = load(
+        directory, name, ["time", "segment", "vin", "vout", "emf", "vp", "vn"])
 
     reading = {}
-    for channel in ("outp", "outn"):
-        time, vin, vout = load(directory, f"testpath_{channel}.txt", ["time", "vin", "vout"])
-        reading[channel] = (measure.phasor(time, vout, args.freq, args.start)
-                            / measure.phasor(time, vin, args.freq, args.start))
+    for channel, number in (("outp", 1), ("outn", 2)):
+        pad_in, pad_out = segment_phasors(time, segment, [vin, vout], number, args.freq, name)
+        reading[channel] = pad_out / pad_in
+    bridge, out_p, out_n, out_d = segment_phasors(time, segment, [emf, vp, vn, vp - vn], 3,
+                                                  args.freq, name)
+    normal = {"gp": out_p / bridge, "gn": out_n / bridge, "gd": out_d / bridge}
 
     figures = [("error_pct", 100 * (abs(reading["outp"]) / abs(normal["gp"]) - 1)),
                ("error_pct", 100 * (abs(reading["outn"]) / abs(normal["gn"]) - 1))]
     differential = measure.complex_difference(reading["outp"], reading["outn"])
     figures.append(("diff_error_pct", 100 * (abs(differential) / abs(normal["gd"]) - 1)))
+    figures += [("reading_outp_db", measure.gain_db(abs(reading["outp"]), 1)),
+                ("reading_outn_db", measure.gain_db(abs(reading["outn"]), 1)),
+                ("normal_outp_db", measure.gain_db(abs(normal["gp"]), 1)),
+                ("normal_outn_db", measure.gain_db(abs(normal["gn"]), 1))]
     return figures
 
 
@@ -97,12 +105,12 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="data folder, default $SIGNOFF_DIR")
     parser.add_argument("--freq", type=float, default=22.5e3, help="tone frequency, Hz")
-    parser.add_argument("--start", type=float, help="start of the fit, s (chain, testpath)")
+    parser.add_argument("--start", type=float, help="start of the fit, s (chain)")
     parser.add_argument("--cases", default="normal,pad_outp,pad_outn", help="cmloop cases")
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no data folder: give --dir or set SIGNOFF_DIR")
-    if args.kind in ("chain", "testpath") and args.start is None:
+    if args.kind == "chain" and args.start is None:
         parser.error(f"{args.kind} needs --start")
 
     try:

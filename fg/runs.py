@@ -41,16 +41,16 @@ def worst(values, toward):
 
 
 def simulate(deck, names, corner="tt", vdd=None, temp=None, res=None, cap=None, seed=0,
-             swaps=(), folder=None, post=None, every=False):
+             swaps=(), folder=None, post=None, every=False, minutes=None):
     """Run one deck at one point and return its figures; a failed run or missing figure raises.
 
     post is an fg.post kind with its options, run on the deck's data after ngspice, whose
-    figures are read in place of the deck's. every returns each figure's list of values.
+    figures are read after the deck's. every returns each figure's list of values.
     """
     command = [sys.executable, str(ROOT / "tools" / "sim.py"), deck, "--corner", corner,
                "--seed", str(seed)]
     for option, value in (("--vdd", vdd), ("--temp", temp), ("--res", res), ("--cap", cap),
-                          ("--dir", folder)):
+                          ("--dir", folder), ("--minutes", minutes)):
         if value is not None:
             command += [option, str(value)]
     for swap in swaps:
@@ -58,6 +58,7 @@ def simulate(deck, names, corner="tt", vdd=None, temp=None, res=None, cap=None, 
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if run.returncode:
         raise RunError(f"{deck} at {corner}: ngspice failed\n{run.stderr.strip()}")
+    text = run.stdout
     if post:
         if folder is None:
             raise RunError(f"{deck}: a post step needs the run folder")
@@ -66,8 +67,9 @@ def simulate(deck, names, corner="tt", vdd=None, temp=None, res=None, cap=None, 
                              env={**os.environ, "OPENBLAS_NUM_THREADS": "1"})
         if run.returncode:
             raise RunError(f"{deck} at {corner}: fg.post {post[0]} failed\n{run.stderr.strip()}")
+        text += run.stdout
     try:
-        return (every_value if every else figures)(run.stdout, names)
+        return (every_value if every else figures)(text, names)
     except ValueError as error:
         raise RunError(f"{deck} at {corner}: {error}") from None
 

@@ -212,11 +212,35 @@ class TianLoop(unittest.TestCase):
 
 # post end to end on known files
 
+def write_testpath(path, readings, normal, seed=3):
+    """A testpath.txt as the bench writes it: idle rows, then the outp, outn and normal segments.
+
+    readings: complex test_out / test_in of each channel; normal: complex outp and outn over emf.
+    Segments are five whole cycles on clustered steps, and each has its own DC level.
+    """
+    period = 1 / TONE
+    starts = [20e-6, 20e-6 + 6 * period, 20e-6 + 12 * period]
+    time = clustered_time(starts[2] + 5.02 * period, seed)
+    segment = np.zeros_like(time)
+    for number, start in enumerate(starts, start=1):
+        segment[(time >= start) & (time <= start + 5.02 * period)] = number
+    tone = 1e-3 * np.exp(2j * np.pi * TONE * time)
+    vin = 0.6 + tone.real
+    emf = tone.real
+    reading = np.where(segment == 1, readings[0], readings[1])
+    vout = 0.5 + (reading * tone).real
+    vp = 0.51 + (normal[0] * tone).real
+    vn = 0.49 + (normal[1] * tone).real
+    columns = [time, segment, vin, vout, emf, vp, vn]
+    lines = ["time segment vin vout emf vp vn"]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
 class PostFiles(unittest.TestCase):
     # measure_chain.txt: emf 42.5 uVrms, vout 60 times larger with an offset and a 2nd harmonic.
-    # measure_testpath_*.txt: vin 1 mV, vout = H vin, H_outp = 25 at -0.4 rad, H_outn = 24.5 at 2.75 rad.
-    # measure_normal.txt at 22.5 kHz: gp = 25.5 at -0.41 rad, gn = 24.8 at 2.73 rad, gd = gp - gn;
-    # the rows at 22.4 and 22.6 kHz hold other values.
+    # testpath.txt: H_outp = 25 at -0.4 rad, H_outn = 24.5 at 2.75 rad at the pad;
+    # normal path gp = 25.5 at -0.41 rad, gn = 24.8 at 2.73 rad.
     outp = 25 * np.exp(-0.4j)
     outn = 24.5 * np.exp(2.75j)
     gp = 25.5 * np.exp(-0.41j)
@@ -224,10 +248,8 @@ class PostFiles(unittest.TestCase):
 
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp(prefix="measure_"))
-        for source, target in (("measure_chain.txt", "chain.txt"), ("measure_normal.txt", "normal.txt"),
-                               ("measure_testpath_outp.txt", "testpath_outp.txt"),
-                               ("measure_testpath_outn.txt", "testpath_outn.txt")):
-            shutil.copy(CASES / source, self.folder / target)
+        shutil.copy(CASES / "measure_chain.txt", self.folder / "chain.txt")
+        write_testpath(self.folder / "testpath.txt", (self.outp, self.outn), (self.gp, self.gn))
 
     def tearDown(self):
         shutil.rmtree(self.folder)
@@ -241,7 +263,7 @@ class PostFiles(unittest.TestCase):
         return post("chain", "--dir", str(self.folder), "--start", "20e-6", *options)
 
     def run_testpath(self):
-        return post("testpath", "--dir", str(self.folder), "--start", "210e-6")
+        return post("testpath", "--dir", str(self.folder))
 
     def assertFails(self, result):
         code, figures = result
@@ -269,19 +291,43 @@ class PostFiles(unittest.TestCase):
             self.assertAlmostEqual(value, answer, delta=5e-3)
         difference = 100 * (abs(self.outp - self.outn) / abs(self.gp - self.gn) - 1)
         self.assertAlmostEqual(values(figures, "diff_error_pct")[0], difference, delta=5e-3)
+        self.assertAlmostEqual(values(figures, "reading_outn_db")[0], 20 * math.log10(24.5), delta=1e-3)
+
+    def test_testpath_channels_swapped(self):
+        write_testpath(self.folder / "testpath.txt", (self.outn, self.outp), (self.gp, self.gn))
+        code, figures = self.run_testpath()
+        self.assertEqual(code, 0)
+        expected = [100 * (abs(self.outn) / abs(self.gp) - 1), 100 * (abs(self.outp) / abs(self.gn) - 1)]
+        for value, answer in zip(values(figures, "error_pct"), expected, strict=True):
+            self.assertAlmostEqual(value, answer, delta=5e-3)
 
     def test_missing_file(self):
-        (self.folder / "testpath_outn.txt").unlink()
+        (self.folder / "testpath.txt").unlink()
+        self.assertFails(self.run_testpath())
+
+    def test_missing_segment(self):
+        self.edit("testpath.txt", lambda lines: [line.replace(" 2.000000000000e+00 ", " 0.000000000000e+00 ")
+                                                 for line in lines])
+        self.assertFails(self.run_testpath())
+
+    def test_broken_segment(self):
+        def cut(lines):
+            rows = [number for number, line in enumerate(lines) if line.split()[1:2] == ["1.000000000000e+00"]]
+            middle = rows[len(rows) // 2]
+            fields = lines[middle].split()
+            fields[1] = "0.000000000000e+00"
+            return lines[:middle] + [" ".join(fields)] + lines[middle + 1:]
+        self.edit("testpath.txt", cut)
         self.assertFails(self.run_testpath())
 
     def test_missing_column(self):
         self.edit("chain.txt", lambda lines: [" ".join(line.split()[:2]) for line in lines])
         self.assertFails(self.chain())
-        self.edit("normal.txt", lambda lines: [" ".join(line.split()[:5]) for line in lines])
+        self.edit("testpath.txt", lambda lines: [" ".join(line.split()[:6]) for line in lines])
         self.assertFails(self.run_testpath())
 
     def test_garbled_line(self):
-        self.edit("testpath_outn.txt", lambda lines: lines[:200] + ["2.1e-04 0.5 garbled"] + lines[201:])
+        self.edit("testpath.txt", lambda lines: lines[:200] + ["2.1e-04 1 0.5 garbled 0 0 0"] + lines[201:])
         self.assertFails(self.run_testpath())
         self.edit("chain.txt", lambda lines: lines[:300] + [lines[300].rsplit(maxsplit=1)[0]] + lines[301:])
         self.assertFails(self.chain())
@@ -292,10 +338,6 @@ class PostFiles(unittest.TestCase):
 
     def test_too_little_data(self):
         self.assertFails(self.chain("--start", "150e-6"))
-
-    def test_magnitude_in_place_of_a_complex_gain(self):
-        self.edit("normal.txt", lambda lines: [" ".join(line.split()[:2] + line.split()[3:]) for line in lines])
-        self.assertFails(self.run_testpath())
 
 
 if __name__ == "__main__":

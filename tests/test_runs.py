@@ -2,6 +2,7 @@
 import pathlib
 import subprocess
 import sys
+import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -58,7 +59,7 @@ class SweepTable(unittest.TestCase):
         self.assertEqual(sweep.signoff_bench("cmloop"), ("benches/cmloop.sp", ["cmloop"]))
         self.assertEqual(sweep.signoff_bench("ac"), ("benches/ac.sp", None))
         deck, post = sweep.signoff_bench("testpath")
-        self.assertEqual(post[:2], ["testpath", "--start"])
+        self.assertEqual(post, ["testpath"])
         with self.assertRaises(KeyError):
             sweep.signoff_bench("nobench")
 
@@ -126,6 +127,38 @@ class MakeTargets(unittest.TestCase):
             schematic, extracted = map(float, rows[name])
             self.assertGreater(extracted, 0, name)
             self.assertLess(abs(extracted / schematic - 1), 0.05, name)
+
+    def test_testmode_through_the_controller(self):
+        # A hung co-simulation must fail here, not stall CI.
+        out = self.make("testmode", timeout=300)
+        readings = [line.split() for line in out.splitlines() if line.startswith(("outp ", "outn "))]
+        self.assertEqual([row[:2] for row in readings], [["outp", "1010_1001"], ["outn", "1010_1010"]])
+        for row in readings:
+            reading, normal, error = float(row[2]), float(row[4]), float(row[6])
+            self.assertGreater(reading, 30, row)
+            self.assertLess(abs(reading - normal), 0.2, row)
+            self.assertLess(abs(error), 2, row)
+        self.assertIn("output offset", out)
+
+
+class RootFiles(unittest.TestCase):
+    """$ROOT in a deck, as tools/sim.py places it."""
+
+    def test_sim_args_are_linked_in_lower_case(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = pathlib.Path(folder)
+            lines = ['.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/fg_testctl.vvp"]',
+                     ".include $ROOT/benches/bridge.spice"]
+            out = sim.place_root_files(lines, run)
+            self.assertEqual(out[0], '.model ctl d_cosim simulation="ivlng" sim_args=["fg_testctl.vvp"]')
+            self.assertEqual(out[1], f".include {ROOT}/benches/bridge.spice")
+            self.assertEqual((run / "fg_testctl.vvp").resolve(), ROOT / "build" / "fg_testctl.vvp")
+
+    def test_a_missing_sim_args_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(sim.CornerError):
+                sim.place_root_files(['.model ctl d_cosim sim_args=["$ROOT/build/nothing.vvp"]'],
+                                     pathlib.Path(folder))
 
 
 if __name__ == "__main__":

@@ -3,6 +3,8 @@
 import argparse
 import os
 import pathlib
+import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -73,6 +75,31 @@ def swap_includes(lines, swaps):
     return out
 
 
+def place_root_files(lines, run):
+    """Expand $ROOT in the deck as signoff does.
+
+    A co-simulation file named in sim_args is linked into the run folder under its
+    lower-case name and named there without a path, because ngspice lowers the case of
+    sim_args paths and Icarus can hang on a file it cannot find. Other $ROOT paths
+    become absolute. A missing file is an error.
+    """
+    def link(match):
+        path = ROOT / match.group(1)
+        if not path.is_file():
+            raise CornerError(f"{path} is missing: build it first")
+        name = path.name.lower()
+        (run / name).unlink(missing_ok=True)
+        (run / name).symlink_to(path)
+        return f'"{name}"'
+
+    out = []
+    for line in lines:
+        if "sim_args" in line.lower():
+            line = re.sub(r'"\$ROOT/([^"]+)"', link, line)
+        out.append(line.replace("$ROOT", str(ROOT)))
+    return out
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
@@ -85,6 +112,8 @@ def main():
     parser.add_argument("--swap", action="append", default=[], metavar="OLD=NEW",
                         help="include NEW where the deck includes OLD (an extracted cell)")
     parser.add_argument("--dir", default=None, help="run folder")
+    parser.add_argument("--minutes", type=float, default=30,
+                        help="time-out, so a hung co-simulation fails")
     args = parser.parse_args()
 
     try:
@@ -102,11 +131,22 @@ def main():
 
     tag = "_".join([deck.stem, args.corner, str(args.seed)] + (["extracted"] if swaps else []))
     run = pathlib.Path(args.dir or ROOT / "build" / "sim" / tag)
+    # Data of an earlier run must not pass for this one's.
+    if run.resolve().is_relative_to(ROOT / "build"):
+        shutil.rmtree(run, ignore_errors=True)
     run.mkdir(parents=True, exist_ok=True)
+    try:
+        body = place_root_files(body, run)
+    except CornerError as error:
+        sys.exit(f"sim: {error}")
     (run / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
                                     f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     (run / "run.sp").write_text(title + "\n" + header(entry, vdd, temp, args.seed) + "\n".join(body) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True,
+                                timeout=60 * args.minutes)
+    except subprocess.TimeoutExpired:
+        sys.exit(f"sim: {deck.name} did not finish in {args.minutes:g} minutes")
     (run / "run.log").write_text(result.stdout + result.stderr)
     sys.stdout.write(result.stdout)
     if result.returncode:
