@@ -28,11 +28,12 @@ cpin pin vss 2p
 .ends tester_pin
 
 * DC null: test_in ramps slowly from centre-span to centre+span between start and stop,
-* and the level is held where outp - outn first turns positive. The tester's
-* comparator, latch and hold are test equipment, so they are ideal.
+* and the level is held where outp - outn turns positive. The comparator reads high
+* until start, so an output already positive there gives no edge and no null. The
+* tester's comparator, latch and hold are test equipment, so they are ideal.
 .subckt null_hold outp outn level vss centre=0.6 span=15m start=20u stop=180u
 vramp ramp vss pwl(0 {centre-span} {start} {centre-span} {stop} {centre+span})
-bcompare crossed vss v = (time > start && time < stop && v(outp) > v(outn)) ? 1 : 0
+bcompare crossed vss v = time <= start ? 1 : (time < stop && v(outp) > v(outn) ? 1 : 0)
 acompare [crossed] [crossed_d] compare_in
 .model compare_in adc_bridge(in_low=0.5 in_high=0.5)
 alatch one crossed_d null null held_d tracking_d latch

@@ -57,17 +57,23 @@ meas tran bridge_cm avg v(exc) from=245u to=250u
 let null_mv = (level_null - bridge_cm/2)*1000
 echo "null_mv = $&null_mv"
 
+* A missed null leaves the tester tracking its ramp; then no data are written and the run fails.
+meas tran tracking_at_tone find v(xnull.tracking) at=250u
+if tracking_at_tone > 0.5
+  echo "no null of test_in between 80 and 240 us"
+else
 * Five whole tone cycles (44.44 us each) after each command has settled:
 * 1 drive on outp, 2 drive on outn, 3 normal path.
-let segment_outp = (time ge 294.44u)*(time le 517.5u)
-let segment_outn = (time ge 605.56u)*(time le 828.5u)
-let segment_normal = (time ge 872.22u)*(time le 1095.5u)
-let segment = segment_outp + 2*segment_outn + 3*segment_normal
-let vin = v(test_in)
-let vout = v(test_out)
-let emf = v(emf)
-let vp = v(outp)
-let vn = v(outn)
-wrdata testpath.txt segment vin vout emf vp vn
+  let segment_outp = (time ge 294.44u)*(time le 517.5u)
+  let segment_outn = (time ge 605.56u)*(time le 828.5u)
+  let segment_normal = (time ge 872.22u)*(time le 1095.5u)
+  let segment = segment_outp + 2*segment_outn + 3*segment_normal
+  let vin = v(test_in)
+  let vout = v(test_out)
+  let emf = v(emf)
+  let vp = v(outp)
+  let vn = v(outn)
+  wrdata testpath.txt segment vin vout emf vp vn
+end
 .endc
 .end

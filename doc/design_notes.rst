@@ -226,3 +226,11 @@ Each row of the pair is one generator cell with its own n-well, and with the gat
 Stale cells in the working folder
 ---------------------------------
 While trying the generators, a .mag left in the folder by an earlier run was loaded in place of a new cell, and the generator reused an empty subcell from disk. The script saves no .mag and writes only build/layout/fg_core.gds, so ``make layout`` starts from nothing each time.
+
+The controller in ngspice
+-------------------------
+Three things kept fg_testctl from working through d_cosim, each seen in a small deck with the RTL and a tester before the whole chain. Without a timescale, Icarus counted in seconds and every event of a 10 MHz command fell on time 0, so no command applied. The RTL now carries ```timescale 1ns / 1ps``. With an input band (in_low 0.3 vddd, in_high 0.7 vddd), each 2 ns clock edge passed through the unknown state, and Icarus saw 0 to X and X to 1 as two rising edges, so every bit shifted in twice. The clock, data and load pins now have one threshold at half of vddd. A power-on reset held low from time 0 never reset the flops, because the input started at 0 and Verilog saw no falling edge. rst_n is now read against vddd, so it is unknown until the supply is up and then falls to 0 as vddd rises, as a CMOS input does.
+
+A null that came from the wrong side
+------------------------------------
+The one-transient testpath bench first latched the null when outp - outn was positive, but the pair's gain is positive from test_in, so with the ramp starting below the null the comparator fired at once and the level was held 15 mV off. After the sign was fixed, a ramp centred 100 mV away still latched at its first step, since the output was already positive there. The comparator now reads high until the ramp starts, so only a real crossing gives an edge, and the bench writes no data (and the run fails) when the tester is still tracking at the tone's start.
