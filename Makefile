@@ -24,7 +24,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 POINT := --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP))
 SIM := $(PYTHON) tools/sim.py $(POINT)
 
-.PHONY: netlist layout layout-png extract ext-sim sim mc testmode crossings devices packages test signoff clean
+.PHONY: netlist layout layout-png extract ext-sim sim mc testmode crossings devices datasheet packages test signoff clean
 
 netlist: $(NETLISTS) $(WIRES) $(CONTROLLER)
 
@@ -88,9 +88,14 @@ crossings: netlist
 devices: netlist
 	@$(PYTHON) tools/sweep.py devices
 
+# The table and plots read the last `make signoff` run and fail when it is missing.
+# Their sweeps run two ngspice processes at a time unless JOBS says otherwise.
+datasheet: netlist layout-png packages
+	@JOBS=$${JOBS:-2} $(PYTHON) tools/datasheet.py
+
 # checks
 packages:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 test: netlist packages

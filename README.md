@@ -69,6 +69,7 @@ On a fresh clone, `make test` builds everything from source (netlists, the drawn
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges |
 | `make devices` | device figures and noise shares at the five corners |
 | `make layout-png` | renders doc/fg_core_layout.png from the GDS (KLayout, through `PYTHON_EXE`); the PNG is committed with this generator |
+| `make datasheet` | writes every row's worst figure to doc/datasheet_figures.rst from the last `make signoff` run (it fails if there is none) and draws the datasheet plots in doc/; both are committed with their generator |
 | `make test` | netlists every cell, draws and extracts the core, and runs the tests |
 | `make signoff` | `signoff run` on signoff/preamp.toml and signoff/preamp_core.toml |
 
@@ -97,7 +98,7 @@ On a fresh clone, `make test` builds everything from source (netlists, the drawn
 | tools | plain ngspice runs at a corner, the mismatch run, the sweeps, the extracted wire loads and the layout picture |
 | signoff | the two configurations, the locked limits and the pending list |
 | tests | tests of the measurement code, the tools and the make targets; cases/ holds their inputs and the planted faults |
-| doc | design review table, design notes and the layout picture |
+| doc | design review table, design notes, the layout picture, and the datasheet's generated table and plots |
 
 ## Status
 
