@@ -24,7 +24,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 POINT := --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP))
 SIM := $(PYTHON) tools/sim.py $(POINT)
 
-.PHONY: netlist layout layout-png extract ext-sim sim mc testmode crossings devices datasheet packages test signoff clean
+.PHONY: netlist layout layout-png extract ext-sim sim mc testmode crossings devices datasheet logic flow packages test signoff clean
 
 netlist: $(NETLISTS) $(WIRES) $(CONTROLLER)
 
@@ -92,6 +92,13 @@ devices: netlist
 # Their sweeps run two ngspice processes at a time unless JOBS says otherwise.
 datasheet: netlist layout-png packages
 	@JOBS=$${JOBS:-2} $(PYTHON) tools/datasheet.py
+
+# test controller
+logic:
+	@$(PYTHON) tools/logic.py
+
+flow:
+	@$(PYTHON) tools/flow.py
 
 # checks
 packages:

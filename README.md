@@ -68,6 +68,8 @@ On a fresh clone, `make test` builds everything from source (netlists, the drawn
 | `make layout ext-sim` | draws the core, extracts it and reruns gain and noise of the whole chain with the core extracted, beside the schematic core (`CORNER`, `VDD` and `TEMP` as for `make sim`) |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges |
 | `make devices` | device figures and noise shares at the five corners |
+| `make logic` | the self-checking bench and the reset test of fg_testctl in Icarus, printing failures and reset_unknowns |
+| `make flow` | the stock OpenROAD flow of fg_testctl on sky130hd into build/flow, printing route violations and the worst setup and hold slack at the slow and fast Liberty corners with a 5% derate |
 | `make layout-png` | renders doc/fg_core_layout.png from the GDS (KLayout, through `PYTHON_EXE`); the PNG is committed with this generator |
 | `make datasheet` | writes every row's worst figure to doc/datasheet_figures.rst from the last `make signoff` run (it fails if there is none) and draws the datasheet plots in doc/; both are committed with their generator |
 | `make test` | netlists every cell, draws and extracts the core, and runs the tests |
