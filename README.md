@@ -2,7 +2,7 @@
 
 first-gauge is a low-noise preamplifier for the 2 kOhm piezoresistive Wheatstone bridge of a two-axis MEMS compass, on SKY130. It is a single-stage, open-loop, fully differential PMOS pair (pfet_01v8_lvt) on long nfet_01v8 loads, with a continuous-time common-mode loop that holds the outputs at vdda x 5/18 (0.5 V at 1.8 V). The pair is sized so that its own thermal noise, and not a second stage, sets the noise, as in Low noise CMOS amplifier for a piezoresistive magnetic field sensor, Section III. Input switches and an output mux give production test access through one test-input pad and one test-output pad.
 
-The whole chain exists as transistors. The core (input pair, common-mode loop and bias) is drawn in Magic, and every row of the whole chain is judged at every corner with the core extracted and the switches and mux as schematics. The Python model and the test controller are not built yet (see Status).
+The whole chain exists as transistors. The core (input pair, common-mode loop and bias) is drawn in Magic, and every row of the whole chain is judged at every corner with the core extracted and the switches and mux as schematics. The test controller fg_testctl is synthesisable SystemVerilog, routed by the stock OpenROAD flow, and runs inside the whole-circuit benches through ngspice's d_cosim with Icarus. A Python model of gain, offset and noise is fitted from block runs at each corner.
 
 ## Block diagram
 
@@ -16,8 +16,9 @@ bridge_n ----| S_bn ---+--> inn ------------------------|----->| fg_cmfb: Rs//Cs
              | vtref: midpoint of bridge_p and bridge_n |      +--------------------------------------------+           |
              +------------------------------------------+                                                               |
                   ^ sel_bridge sel_short sel_drive             outp --[TG]--+                                           |
-                  | (1 kOhm bench drivers until the            outn --[TG]--+-- test_out pad (10 pF)      fg_outmux      |
-                  |  controller exists)                                      ^ sel_outp sel_outn
+test_clk  --+     |                                            outn --[TG]--+-- test_out pad (10 pF)      fg_outmux      |
+test_data --+-> fg_testctl (SystemVerilog, vddd) ------------------------> sel_outp sel_outn
+test_load --+   rst_n
 ```
 
 ## Results
@@ -56,7 +57,7 @@ The drawn core alone is signed off by `signoff run signoff/preamp_core.toml`: DR
 
 ## Tools and set-up
 
-The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the SKY130 kit under `PDK_ROOT`, Python 3.11 with numpy and pytest (`make test` installs them from requirements.txt where they are missing), and the sign-off command `signoff`, which is installed on the machine and is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that fails stands in `signoff/pending`.
+The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the SKY130 kit under `PDK_ROOT`, Icarus Verilog 13 in /usr/local/bin (ngspice's d_cosim reads only its compiled files, so the older Icarus of the distribution must not be used), OpenROAD, Yosys and the OpenROAD flow scripts under `FLOW_HOME` with their sky130hd platform, Python 3.11 with numpy, pytest and matplotlib (`make test` installs them from requirements.txt where they are missing), and the sign-off command `signoff`, which is installed on the machine and is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that fails stands in `signoff/pending`.
 
 On a fresh clone, `make test` builds everything from source (netlists, the drawn core and its extraction) and runs the tests, and `make signoff` signs off both configurations.
 
@@ -68,6 +69,7 @@ On a fresh clone, `make test` builds everything from source (netlists, the drawn
 | `make layout ext-sim` | draws the core, extracts it and reruns gain and noise of the whole chain with the core extracted, beside the schematic core (`CORNER`, `VDD` and `TEMP` as for `make sim`) |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges |
 | `make devices` | device figures and noise shares at the five corners |
+| `make testmode` | production test through fg_testctl in one transient with the core extracted: shorts the inputs and prints the output offset read at test_out, nulls test_in in drive mode, drives a tone from test_in and reads each mux channel at test_out against the normal path (`CORNER`, `VDD` and `TEMP` as for `make sim`) |
 | `make logic` | the self-checking bench and the reset test of fg_testctl in Icarus, printing failures and reset_unknowns |
 | `make flow` | the stock OpenROAD flow of fg_testctl on sky130hd into build/flow, printing route violations and the worst setup and hold slack at the slow and fast Liberty corners with a 5% derate |
 | `make layout-png` | renders doc/fg_core_layout.png from the GDS (KLayout, through `PYTHON_EXE`); the PNG is committed with this generator |
@@ -85,8 +87,10 @@ On a fresh clone, `make test` builds everything from source (netlists, the drawn
 | iref | bias | 10 uA drawn out of the pin |
 | test_in | analog in | test-input pad, 50 Ohm tester source |
 | test_out | analog out | test-output pad, 10 pF |
-| sel_bridge, sel_short, sel_drive | logic in | input mode, one-hot, vddd levels |
-| sel_outp, sel_outn | logic in | mux channel, both low is off |
+| sel_bridge, sel_short, sel_drive | logic in | input mode, one-hot, vddd levels, from fg_testctl |
+| sel_outp, sel_outn | logic in | mux channel, both low is off, from fg_testctl |
+
+fg_testctl has the pins test_clk (up to 10 MHz), test_data, test_load and rst_n, all on vddd. doc/datasheet.rst gives its command table.
 
 ## Files
 
@@ -94,8 +98,10 @@ On a fresh clone, `make test` builds everything from source (netlists, the drawn
 |---|---|
 | xschem | leaf cells and fg_core, one block a file |
 | netlist | the hand-written top |
+| rtl | fg_testctl, and its self-checking bench and reset test in tb/ |
+| flow | the OpenROAD flow's configuration, constraints and slack script for fg_testctl |
 | layout | the Magic script that draws fg_core |
-| benches | one ngspice deck for each bench, the bridge model, the shared fixture and the top opened at vbn; blocks/ holds block benches |
+| benches | one ngspice deck for each bench, the bridge model, the shared fixture, the static selects, the controller through d_cosim, the tester, and the top opened at vbn; blocks/ holds block benches |
 | fg | measurement code used by the benches (sine fit, zero crossing, Tian loop gain) and the runner of plain decks |
 | tools | plain ngspice runs at a corner, the mismatch run, the sweeps, the extracted wire loads and the layout picture |
 | signoff | the two configurations, the locked limits and the pending list |
