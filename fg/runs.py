@@ -74,6 +74,15 @@ def simulate(deck, names, corner="tt", vdd=None, temp=None, res=None, cap=None, 
         raise RunError(f"{deck} at {corner}: {error}") from None
 
 
+def add_point_arguments(parser):
+    """The options of a simulation point, as make passes them from CORNER, VDD, TEMP, RES and CAP."""
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--res")
+    parser.add_argument("--cap")
+
+
 def workers():
     """Parallel ngspice runs: JOBS from the environment, else the cores less one."""
     return max(1, int(os.environ.get("JOBS") or (os.cpu_count() or 2) - 1))

@@ -6,7 +6,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from fg.runs import RunError, run_all  # noqa: E402
+from fg.runs import RunError, add_point_arguments, run_all  # noqa: E402
 
 SCHEMATIC = "build/netlist/fg_core.spice"
 EXTRACTED = "build/extracted/fg_core.spice"
@@ -15,11 +15,7 @@ FIGURES = {"benches/ac.sp": ["gain_db", "vcm_error_mv"], "benches/noise.sp": ["v
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--res")
-    parser.add_argument("--cap")
+    add_point_arguments(parser)
     args = parser.parse_args()
 
     if not (ROOT / EXTRACTED).is_file():

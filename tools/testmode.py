@@ -6,7 +6,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from fg.runs import RunError, simulate  # noqa: E402
+from fg.runs import RunError, add_point_arguments, simulate  # noqa: E402
 
 DECK = "benches/testpath.sp"
 SWAP = "build/netlist/fg_core.spice=build/extracted/fg_core.spice"
@@ -16,11 +16,7 @@ NAMES = ["output_offset_mv", "null_mv", "reading_outp_db", "reading_outn_db",
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--res")
-    parser.add_argument("--cap")
+    add_point_arguments(parser)
     parser.add_argument("--minutes", type=float, default=10)
     args = parser.parse_args()
 

@@ -1,0 +1,137 @@
+first-gauge datasheet
+=====================
+
+first-gauge is a low-noise preamplifier for a 2 kOhm piezoresistive Wheatstone bridge, made for the two-axis MEMS compass on SKY130. It amplifies the bridge's 22.5 kHz output by about 39 dB in one open-loop, fully differential stage and adds about 5 nV/rtHz at the input, less than the bridge's own 5.8 nV/rtHz. A continuous-time common-mode loop holds the outputs at vdda x 5/18 (0.5 V at 1.8 V), so the next stage sees a fixed level. For production test, input switches disconnect the bridge and short the inputs or drive one of them from a test-input pad, and a mux routes either output to a test-output pad. A small serial controller on three pins sets those switches and returns to normal mode at reset.
+
+The core (input pair, common-mode loop and bias mirror) is a drawn and extracted cell of 296 x 185 um. The input switches and the mux are schematics placed beside it, and the controller is synthesised SystemVerilog on sky130_fd_sc_hd.
+
+.. image:: fg_core_layout.png
+   :alt: layout of fg_core
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdda
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - vddd
+     - supply
+     - supply of the switch drivers, the mux drivers and the controller, 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground
+   * - bridge_p, bridge_n
+     - analog input
+     - bridge outputs, 0.6 V common mode, 1 kOhm source on each
+   * - outp, outn
+     - analog output
+     - amplified signal, common mode vdda x 5/18, up to 2 pF each
+   * - iref
+     - bias
+     - 10 uA drawn out of the pin by an external reference
+   * - test_in
+     - analog input
+     - test-input pad (drive mode)
+   * - test_out
+     - analog output
+     - test-output pad, up to 10 pF; high impedance with the mux off
+   * - test_clk, test_data, test_load
+     - logic input
+     - serial command port on vddd, test_clk up to 10 MHz
+   * - rst_n
+     - logic input
+     - active-low reset from the chip's power-on reset, asynchronous assert
+
+Normal operation
+----------------
+After reset the bridge is connected to the inputs and the mux is off. The outputs carry the bridge signal, amplified by gm1 (rds1 // rds3 // Rs) with the pair's transconductance gm1 and the output resistances of the pair, the loads and the common-mode sense resistors in parallel. Gain is flat from DC to about 500 kHz, so the 22.5 kHz carrier of the bridge sits well inside the band. Each output should see no more than 2 pF. The amplifier needs no clock in normal mode, and the controller's pins can stay low.
+
+The outputs follow vdda: 0.45 V at 1.62 V and 0.55 V at 1.98 V. A bridge offset of a few millivolts is amplified with the signal, and the outputs stay linear for about +-0.3 V of differential swing at 1.62 V.
+
+Test modes
+----------
+A tester shifts an 8-bit command into test_data, MSB first, on rising edges of test_clk with test_load low. One more rising edge of test_clk with test_load high applies it. The command applies only if exactly 8 bits came in since the last apply or reset and its upper four bits are the key 1010; anything else returns to normal mode with the mux off. Outputs change on the applying clock edge.
+
+.. list-table:: Commands
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Values
+   * - 7:4
+     - key
+     - 1010
+   * - 3:2
+     - input mode
+     - 00 normal, 01 inputs shorted to vtref, 10 drive (test_in to inp, vtref to inn), 11 normal
+   * - 1:0
+     - mux
+     - 00 off, 01 outp to test_out, 10 outn to test_out, 11 off
+
+vtref is the midpoint of the bridge outputs through two 10 kOhm resistors, so in short and drive mode the inputs stay at the bridge's common mode. The mux is set apart from the input mode, so the normal path can be read at test_out as well.
+
+A production test goes as follows (this is what ``make testmode`` runs):
+
+#. Pulse rst_n low.
+#. Send 1010_0101 (short, outp), read test_out, then 1010_0110 (short, outn) and read it again. The difference is the output offset.
+#. Send 1010_1001 (drive, outp). Ramp the DC level of test_in slowly around the bridge common mode and stop where outp - outn crosses zero. That level, less the common mode, is the input offset.
+#. Apply a small tone (0.2 mV) on that level and read test_out. Send 1010_1010 (drive, outn) and read again.
+#. Each reading is about half of the differential gain, slightly lowered by the pad's 10 pF. The two readings combine as a complex difference into the differential gain.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - vdda, vddd
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 85 C
+   * - bridge
+     - 2 kOhm arms, 1.2 V excitation, 0.6 V common mode
+   * - field scale
+     - 0.85 Vrms of bridge output for 1 T
+   * - bias reference
+     - 10 uA
+   * - loads
+     - 2 pF on each output, 10 pF on test_out
+   * - test_clk
+     - up to 10 MHz
+
+Electrical characteristics
+--------------------------
+Every row of the specification is listed below with its limit and its worst figure over the five corners (tt at 1.8 V and 27 C, ss at 1.62 V and -40 or 85 C, ff at 1.98 V and -40 or 85 C, with resistors and capacitors at their matching corners). The netlist column says what was simulated: the extracted core with the switches and mux as schematics, the extracted core alone, the core built from its schematic subcells (the common-mode loop is opened inside it), the model, the RTL or the routed controller. The table is generated by ``make datasheet`` from the last ``signoff run`` of both configurations.
+
+.. include:: datasheet_figures.rst
+
+Typical curves
+--------------
+
+.. image:: datasheet_gain.png
+   :alt: differential gain against frequency at the five corners
+
+Differential gain of the whole chain against frequency, core extracted, from ``make datasheet``.
+
+.. image:: datasheet_noise.png
+   :alt: input-referred noise spectrum with device shares
+
+Input-referred noise with the share of each device group, bridge resistors noiseless, core from its schematic subcells so that the devices can be named. The pair and the loads share the thermal floor, and their flicker noise meets it near 20 kHz.
+
+.. image:: datasheet_offset.png
+   :alt: offset histogram of the mismatch run
+
+Input-referred offset of the 40 fixed-seed mismatch samples at tt, core extracted.
+
+.. image:: datasheet_cmloop.png
+   :alt: common-mode loop gain and phase
+
+Common-mode loop gain at tt and at the corner of least phase margin, with the 10 pF pad on the output that gives the least margin.
