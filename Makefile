@@ -24,7 +24,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 POINT := --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP)) $(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP))
 SIM := $(PYTHON) tools/sim.py $(POINT)
 
-.PHONY: netlist layout layout-png extract ext-sim sim mc testmode crossings devices datasheet logic flow packages test signoff clean
+.PHONY: netlist layout layout-png extract ext-sim sim mc model testmode crossings devices datasheet logic flow packages test signoff clean
 
 netlist: $(NETLISTS) $(WIRES) $(CONTROLLER)
 
@@ -81,6 +81,17 @@ testmode: netlist
 
 mc: netlist
 	@$(PYTHON) tools/mc.py --corner ss_cold --vdd $(or $(VDD),1.62) --seeds $(SEEDS)
+
+# The model's yield reads the samples of make mc VDD=1.62. mc.py exits 1 when a sample misses
+# a limit, which the yield reports, so only a missing table stops the build.
+MODEL_SAMPLES := build/model/samples_1.62.csv
+
+$(MODEL_SAMPLES): $(NETLISTS) netlist/first_gauge.spice benches/ac.sp $(wildcard benches/*.spice) tools/mc.py tools/sim.py
+	@rm -f $@
+	$(PYTHON) tools/mc.py --corner ss_cold --vdd 1.62 --seeds $(SEEDS) --csv $@ || test -s $@
+
+model: netlist $(EXTRACTED) $(MODEL_SAMPLES)
+	@$(PYTHON) -m fg.model --samples $(MODEL_SAMPLES) --dir build/model/tt
 
 crossings: netlist
 	@$(PYTHON) tools/sweep.py crossings

@@ -234,3 +234,53 @@ Three things kept fg_testctl from working through d_cosim, each seen in a small 
 A null that came from the wrong side
 ------------------------------------
 The one-transient testpath bench first latched the null when outp - outn was positive, but the pair's gain is positive from test_in, so with the ramp starting below the null the comparator fired at once and the level was held 15 mV off. After the sign was fixed, a ramp centred 100 mV away still latched at its first step, since the output was already positive there. The comparator now reads high until the ramp starts, so only a real crossing gives an edge, and the bench writes no data (and the run fails) when the tester is still tracking at the tone's start.
+
+Model against the transistors
+-----------------------------
+The model in fg/model.py finds the chain's devices by model name and terminal nets (pfet_01v8_lvt with the gate on inp or inn, nfet_01v8 from an output to vss, nfet_01v8 from a bridge pin to an input, and the res_high_po network from outp to outn), so it reads the extracted core's 448 renumbered devices as easily as the schematic. One ngspice run per corner gives the operating point and a .noise sweep from 100 Hz to 200 kHz at ten points a decade, which has no point at 22.5 kHz. Each group's thermal part is flat over the sweep within 0.05%, and its flicker part is a straight line in log-log. We fit a channel noise factor for the pair and loads (against gm1 and gm3) and for the switches (against Ron), a flicker coefficient and exponent for each, and a floor and flicker law for the rest. The model then predicts the input noise at 22.5 kHz, and the transistors' figure is the same run's .noise at 22.5 kHz with the bridge noiseless. In ``signoff run signoff/preamp.toml --only spec`` the model reads 0.0016% to 0.0020% above the transistors at the five corners, because the thermal parts are white and the flicker parts follow one power law each, so the fit has almost nothing to leave out. The model's gain, gm1 (rds1 // rds3 // Rs) from the operating point, is within 0.02 dB of the transistors' at every corner.
+
+Note that the kit gives the 240/20 um loads a channel noise factor near 2.0, not the 2/3 of a long channel in saturation, and the pair about 0.77. This is why the loads carry half of the thermal noise.
+
+The offset comes from Pelgrom coefficients fitted on 100 diode-connected copies of a pair finger and of a load finger, each at its own drain current from the operating point (mismatch seed 1, tt). The pair's 10.1 mV um and the loads' 3.6 mV um give 0.58 mV of 3-sigma input offset, against 0.51 mV about the mean in the offset row's 40 samples at tt.
+
+A switch fault that the model follows
+-------------------------------------
+The planted switch fault (bridge switches at W = 6 um) must move the model's figures. We ran ``signoff sim signoff/preamp.toml model --corner tt`` and ``--corner ss_hot`` on this tree and again in a copy with tests/cases/fault_switch_width.patch applied and ``make build/netlist/fg_inswitch.spice`` rerun. The model's terms are printed in each run's command.log. The switches' term rises from 0.82 to 2.87 nV/rtHz at tt and from 1.38 to 5.12 at ss_hot, and the model still matches the transistors, so the model row passes and the noise row fails, as it should.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - switches
+     - Ron, Ohm
+     - switches' term, nV/rtHz
+     - model, nV/rtHz
+     - transistors, nV/rtHz
+   * - tt
+     - 60 um
+     - 23.0
+     - 0.82
+     - 5.010
+     - 5.010
+   * - tt
+     - 6 um
+     - 282.6
+     - 2.87
+     - 5.718
+     - 5.718
+   * - ss_hot
+     - 60 um
+     - 54.3
+     - 1.38
+     - 5.544
+     - 5.544
+   * - ss_hot
+     - 6 um
+     - 752.4
+     - 5.12
+     - 7.418
+     - 7.418
+
+The model's own deck lost hsa mode
+----------------------------------
+The model bench runs ngspice itself, and its first deck wrote a .spiceinit with only ``set num_threads=1``. That file replaced the one that signoff and tools/sim.py provide, so ngspice ran without ``ngbehavior=hsa``. The design's figures moved by less than 0.1%, but with the switch fault the 1 um fingers picked an nfet_01v8 bin whose u0 came out negative at temperature, and the model check aborted the operating point. With hsa the same deck passes the model check. The model's .spiceinit now has the same lines as the other runs (hsa, ng_nomodcheck, one thread), and ngspice is pointed at it through SPICE_USERINIT_DIR.

@@ -1,5 +1,6 @@
 """Tests of fg.runs and of the corner table of tools/sim.py."""
 import pathlib
+import re
 import subprocess
 import sys
 import tempfile
@@ -111,6 +112,14 @@ class MakeTargets(unittest.TestCase):
     def test_mc_at_low_supply(self):
         out = self.make("mc", "VDD=1.62")
         self.assertIn("40 of 40 samples pass at ss_cold, 1.62 V", out)
+
+    def test_model_nemi_and_yield(self):
+        out = self.make("model")
+        nemi = re.search(r"^NEMI over 19.5 to 25.5 kHz at 0.85 Vrms/T: (\S+) uT$", out, re.MULTILINE)
+        self.assertIsNotNone(nemi, out)
+        self.assertTrue(0.3 < float(nemi.group(1)) < 1.0, out)
+        self.assertRegex(out, r"\d+ of 40 samples pass")
+        self.assertRegex(out, r"estimated failing fraction \S+, yield")
 
     def test_tail_headroom_at_every_corner(self):
         # 1.62 - 0.6 - Vsg1 must leave Vdsat5 + 50 mV at every corner.

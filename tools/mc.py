@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Fixed-seed mismatch run of the ac bench at low supply: every sample and the count that pass."""
 import argparse
+import csv
 import pathlib
 import sys
 import tomllib
@@ -28,6 +29,7 @@ def main():
     parser.add_argument("--corner", default="ss_cold")
     parser.add_argument("--vdd", type=float, default=1.62)
     parser.add_argument("--seeds", type=int, default=40)
+    parser.add_argument("--csv", type=pathlib.Path, help="also write the samples here")
     args = parser.parse_args()
 
     limits = bounds()
@@ -45,7 +47,15 @@ def main():
         good = passes(values, limits)
         count += good
         print(f"{seed:4d} {values['gain_db']:9.3f} {values['vcm_error_mv']:13.2f}  {'yes' if good else 'no'}")
-    print(f"{count} of {args.seeds} samples pass at {args.corner}, {args.vdd} V")
+    print(f"{count} of {args.seeds} samples pass at {args.corner}, {args.vdd} V, core from its schematic")
+
+    if args.csv:
+        args.csv.parent.mkdir(parents=True, exist_ok=True)
+        with open(args.csv, "w", newline="") as handle:
+            table = csv.writer(handle)
+            table.writerow(["seed", *ROWS])
+            for seed, values in zip(seeds, results):
+                table.writerow([seed, *(values[name] for name in ROWS)])
     return 0 if count == args.seeds else 1
 
 

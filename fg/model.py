@@ -1,0 +1,420 @@
+"""first-gauge model: gain, input noise, NEMI and low-supply yield, fitted from block runs at one corner."""
+import argparse
+import csv
+import dataclasses
+import math
+import os
+import pathlib
+import sys
+import tomllib
+
+import numpy as np
+
+from fg import blocks
+from fg.blocks import BlockError
+
+BOLTZMANN = 1.380649e-23
+SENSITIVITY = 0.85
+BAND = (19.5e3, 25.5e3)
+PAD = 10e-12
+ZERO_CELSIUS = 273.15
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# equations
+
+def parallel(*resistances):
+    return 1 / sum(1 / value for value in resistances)
+
+
+def gain(gm1, rds1, rds3, rs, frequency=0.0, pad=0.0):
+    """Differential gain gm1 (rds1 // rds3 // Rs), complex.
+
+    With the pad on one output and the common-mode loop holding the other, that output
+    sees rout / 2 against the pad.
+    """
+    rout = parallel(rds1, rds3, rs)
+    return gm1 * rout / (1 + 2j * math.pi * frequency * pad * rout / 2)
+
+
+@dataclasses.dataclass
+class Flicker:
+    coefficient: float
+    exponent: float
+
+    def at(self, frequency):
+        return self.coefficient / frequency ** self.exponent
+
+    def band(self, low, high):
+        if abs(self.exponent - 1) < 1e-9:
+            return self.coefficient * math.log(high / low)
+        power = 1 - self.exponent
+        return self.coefficient * (high ** power - low ** power) / power
+
+
+@dataclasses.dataclass
+class Parameters:
+    temperature: float
+    gm1: float
+    gm3: float
+    rds1: float
+    rds3: float
+    rs: float
+    ron: tuple
+    gamma_pair: float
+    gamma_load: float
+    gamma_switch: float
+    flicker_pair: Flicker
+    flicker_load: Flicker
+    rest_floor: float
+    flicker_rest: Flicker
+    bridge_resistance: float
+
+    @property
+    def four_kt(self):
+        return 4 * BOLTZMANN * self.temperature
+
+
+def noise_terms(p):
+    """Input-referred terms as white density (V^2/Hz) and flicker laws, both sides summed.
+
+    Drain current noise of a pair or load device reaches the input divided by gm1^2.
+    """
+    return {
+        "pair": (2 * p.four_kt * p.gamma_pair / p.gm1,
+                 Flicker(2 * p.flicker_pair.coefficient / p.gm1 ** 2, p.flicker_pair.exponent)),
+        "loads": (2 * p.four_kt * p.gamma_load * p.gm3 / p.gm1 ** 2,
+                  Flicker(2 * p.flicker_load.coefficient / p.gm1 ** 2, p.flicker_load.exponent)),
+        "switches": (p.four_kt * p.gamma_switch * sum(p.ron), Flicker(0.0, 1.0)),
+        "rest": (p.rest_floor, p.flicker_rest),
+    }
+
+
+def input_noise(p, frequency):
+    """Amplifier input-referred noise density in V/rtHz."""
+    return math.sqrt(sum(white + flicker.at(frequency) for white, flicker in noise_terms(p).values()))
+
+
+def pelgrom(coefficient, width, length):
+    """Threshold spread of one device of width x length (um) from its area coefficient (V um)."""
+    return coefficient / math.sqrt(width * length)
+
+
+def offset_sigma(sigma_pair, sigma_load, gm1, gm3):
+    """Input-referred offset spread: each side's pair and load spread, the loads' scaled by gm3 / gm1."""
+    return math.sqrt(2 * sigma_pair ** 2 + 2 * (gm3 / gm1 * sigma_load) ** 2)
+
+
+def percent_error(model_value, transistors):
+    return 100 * (model_value / transistors - 1)
+
+
+def bridge_noise(p):
+    return math.sqrt(p.four_kt * p.bridge_resistance)
+
+
+def band_power(white, flickers, low, high):
+    return white * (high - low) + sum(flicker.band(low, high) for flicker in flickers)
+
+
+def nemi(p, low=BAND[0], high=BAND[1]):
+    """Noise-equivalent field in tesla: bridge and amplifier noise over the band, at the sensor's V/T."""
+    terms = noise_terms(p).values()
+    white = p.four_kt * p.bridge_resistance + sum(term[0] for term in terms)
+    return math.sqrt(band_power(white, [term[1] for term in terms], low, high)) / SENSITIVITY
+
+
+# fits
+
+def white_floor(density):
+    if len(density) < 3 or not np.all(np.isfinite(density)):
+        raise ModelError("too few or non-finite noise points for a floor")
+    return float(np.mean(density))
+
+
+def flicker_fit(frequency, density):
+    """Coefficient and exponent of K / f^a by a straight line in log-log; all zero gives none."""
+    if len(density) < 3 or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ModelError("too few, negative or non-finite flicker points")
+    if not np.any(density > 0):
+        return Flicker(0.0, 1.0)
+    if not np.all(density > 0):
+        raise ModelError("flicker density is zero at some points only")
+    slope, intercept = np.polyfit(np.log(frequency), np.log(density), 1)
+    return Flicker(float(np.exp(intercept)), float(-slope))
+
+
+# sweep data by element
+
+def element(vector):
+    """(path, source) of an onoise vector: source None for a device's total."""
+    if vector.startswith("onoise.m."):
+        parts = vector[len("onoise.m."):].split(".")
+        for index, part in enumerate(parts):
+            if part.startswith("msky130"):
+                source = parts[index + 1] if index + 1 < len(parts) else None
+                return ".".join(parts[:index]), source
+        raise ModelError(f"unreadable device vector {vector}")
+    if vector.startswith("onoise_") and vector != "onoise_spectrum":
+        body = vector[len("onoise_") + 1:].lstrip(".")
+        for source in ("1overf", "thermal"):
+            if body.endswith("_" + source):
+                return body[:-len(source) - 1], source
+        return body, None
+    return None
+
+
+def belongs(path, devices):
+    return any(path == device or path.startswith(device + ".") for device in devices)
+
+
+def group_densities(data, groups):
+    """Input-referred total and flicker density of each group, and of the rest, over the sweep."""
+    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if name not in data:
+            raise ModelError(f"sweep has no {name}")
+    gain_squared = (data["onoise_spectrum"] / data["inoise_spectrum"]) ** 2
+    sums = {name: [np.zeros_like(gain_squared), np.zeros_like(gain_squared)] for name in [*groups, "rest"]}
+    for vector, values in data.items():
+        key = element(vector)
+        if key is None or key[1] not in (None, "1overf"):
+            continue
+        path, source = key
+        name = next((group for group, devices in groups.items() if belongs(path, devices)), "rest")
+        sums[name][0 if source is None else 1] += values ** 2
+    for name in groups:
+        if not np.any(sums[name][0] > 0):
+            raise ModelError(f"no noise from group {name} in the sweep")
+
+    total = sum(parts[0] for parts in sums.values())
+    mismatch = np.max(np.abs(total / data["onoise_spectrum"] ** 2 - 1))
+    if mismatch > 0.01:
+        raise ModelError(f"device noise sums to {mismatch:.1%} off the total")
+    return {name: (parts[0] / gain_squared, parts[1] / gain_squared) for name, parts in sums.items()}
+
+
+def fit(values, data, chain, temperature):
+    """Model parameters from the operating point and the noise sweep of one run."""
+    def side_sum(group, instance, quantity):
+        return [sum(values[f"@{blocks.mosfet(chain.path(instance, device), device)}[{quantity}]"]
+                    for device in members) for members in group.values()]
+
+    gm1 = float(np.mean(side_sum(chain.pair, chain.core, "gm")))
+    gm3 = float(np.mean(side_sum(chain.loads, chain.core, "gm")))
+    rds1 = 1 / float(np.mean(side_sum(chain.pair, chain.core, "gds")))
+    rds3 = 1 / float(np.mean(side_sum(chain.loads, chain.core, "gds")))
+    ron = tuple(1 / conductance for conductance in side_sum(chain.switches, chain.inswitch, "gds"))
+    edges = [(*device.nets[:2], sum(values[f"@{part}[resistance]"] for part in
+                                    blocks.resistor_parts(chain.path(chain.core, device), device)))
+             for device in chain.sense]
+    rs = blocks.two_terminal_resistance(edges, "outp", "outn") / 2
+    if min(gm1, gm3, rds1, rds3, rs, *ron) <= 0:
+        raise ModelError("a device parameter from the operating point is not positive")
+
+    groups = {"pair": [chain.path(chain.core, device) for members in chain.pair.values() for device in members],
+              "loads": [chain.path(chain.core, device) for members in chain.loads.values() for device in members],
+              "switches": [chain.path(chain.inswitch, device)
+                           for members in chain.switches.values() for device in members],
+              "bridge": ["xbridge"]}
+    densities = group_densities(data, groups)
+    frequency = data["frequency"]
+    four_kt = 4 * BOLTZMANN * temperature
+
+    def floor(name):
+        total, flicker = densities[name]
+        return white_floor(total - flicker)
+
+    return Parameters(
+        temperature=temperature, gm1=gm1, gm3=gm3, rds1=rds1, rds3=rds3, rs=rs, ron=ron,
+        gamma_pair=floor("pair") * gm1 / (2 * four_kt),
+        gamma_load=floor("loads") * gm1 ** 2 / (2 * four_kt * gm3),
+        gamma_switch=floor("switches") / (four_kt * sum(ron)),
+        flicker_pair=per_side(flicker_fit(frequency, densities["pair"][1]), gm1),
+        flicker_load=per_side(flicker_fit(frequency, densities["loads"][1]), gm1),
+        rest_floor=floor("rest"),
+        flicker_rest=flicker_fit(frequency, densities["rest"][1]),
+        bridge_resistance=floor("bridge") / four_kt)
+
+
+def per_side(law, gm1):
+    """Input-referred flicker of both sides as one side's drain current noise (A^2/Hz at 1 Hz)."""
+    return Flicker(law.coefficient * gm1 ** 2 / 2, law.exponent)
+
+
+# low-supply yield
+
+def normal_fit(samples):
+    values = np.asarray(samples, dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ModelError("a normal fit needs at least two finite samples")
+    return float(np.mean(values)), float(np.std(values, ddof=1))
+
+
+def normal_fail(mean, sigma, low=-math.inf, high=math.inf):
+    """Probability of falling outside [low, high]; each tail by erfc to keep small values."""
+    if sigma == 0:
+        return float(not low <= mean <= high)
+    scale = sigma * math.sqrt(2)
+    return 0.5 * math.erfc((mean - low) / scale) + 0.5 * math.erfc((high - mean) / scale)
+
+
+def read_samples(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ModelError(f"no mismatch samples: {error}") from None
+    if not rows:
+        raise ModelError(f"{path}: no samples")
+    try:
+        return [{"gain_db": float(row["gain_db"]), "vcm_error_mv": float(row["vcm_error_mv"])} for row in rows]
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"{path}: a sample lacks gain_db or vcm_error_mv, or is not a number") from None
+
+
+def low_supply_yield(samples, gain_min, vcm_max):
+    """Samples passing both limits, and the failing fraction of a normal fit of each figure."""
+    passing = sum(sample["gain_db"] >= gain_min and abs(sample["vcm_error_mv"]) <= vcm_max
+                  for sample in samples)
+    fits = {name: normal_fit([sample[name] for sample in samples]) for name in ("gain_db", "vcm_error_mv")}
+    gain_fail = normal_fail(*fits["gain_db"], low=gain_min)
+    vcm_fail = normal_fail(*fits["vcm_error_mv"], low=-vcm_max, high=vcm_max)
+    # The two figures are taken as independent.
+    return passing, gain_fail + vcm_fail - gain_fail * vcm_fail, fits
+
+
+# runs
+
+def model_run(header, netlists, folder, temperature):
+    netlist_text = "\n".join(pathlib.Path(path).read_text() for path in netlists)
+    chain = blocks.find_chain(netlist_text, blocks.TOP.read_text())
+    values, data = blocks.run(chain, header, netlists, folder)
+    p = fit(values, data, chain, temperature)
+    transistors = values["reference_inoise"]
+    transistor_gain = values["reference_onoise"] / transistors
+    if not transistors > 0:
+        raise ModelError("the transistors' input noise is not positive")
+    return p, transistors, transistor_gain, chain, values
+
+
+def offset(p, chain, values, header, folder):
+    """3-sigma input offset from Pelgrom coefficients fitted on copies of the pair and load units."""
+    units, widths, lengths = [], {}, {}
+    for label, group in (("pair", chain.pair), ("load", chain.loads)):
+        devices = [device for members in group.values() for device in members]
+        if len({device.size("l") for device in devices}) != 1:
+            raise ModelError(f"{label} devices differ in length")
+        current = sum(abs(values[f"@{blocks.mosfet(chain.path(chain.core, device), device)}[id]"])
+                      for device in devices)
+        width = sum(device.size("w") for device in devices)
+        unit = devices[0]
+        units.append((label, unit, current / width * unit.size("w")))
+        widths[label] = width / len(group)
+        lengths[label] = unit.size("l")
+    voltages = blocks.mismatch_run(header, units, folder)
+    coefficients = {label: float(np.std(voltages[label], ddof=1)) * math.sqrt(unit.size("w") * unit.size("l"))
+                    for label, unit, _ in units}
+    sigma = offset_sigma(pelgrom(coefficients["pair"], widths["pair"], lengths["pair"]),
+                         pelgrom(coefficients["load"], widths["load"], lengths["load"]), p.gm1, p.gm3)
+    return coefficients, 3 * sigma
+
+
+def describe(p, transistors, transistor_gain):
+    terms = noise_terms(p)
+    lines = [f"  gm1 {p.gm1 * 1e3:.3f} mS, gm3 {p.gm3 * 1e3:.3f} mS, rds1 {p.rds1 / 1e3:.1f} kOhm, "
+             f"rds3 {p.rds3 / 1e3:.1f} kOhm, Rs {p.rs / 1e3:.1f} kOhm, "
+             f"Ron {p.ron[0]:.1f} and {p.ron[1]:.1f} Ohm",
+             f"  gamma: pair {p.gamma_pair:.3f}, loads {p.gamma_load:.3f}, switches {p.gamma_switch:.3f}; "
+             f"flicker exponent: pair {p.flicker_pair.exponent:.3f}, loads {p.flicker_load.exponent:.3f}",
+             f"  gain at 22.5 kHz: model {20 * math.log10(abs(gain(p.gm1, p.rds1, p.rds3, p.rs))):.2f} dB, "
+             f"transistors {20 * math.log10(transistor_gain):.2f} dB",
+             "  input noise at 22.5 kHz, nV/rtHz: "
+             + ", ".join(f"{name} {math.sqrt(white + flicker.at(blocks.SIGNAL_HZ)) * 1e9:.2f}"
+                         for name, (white, flicker) in terms.items())
+             + f"; model {input_noise(p, blocks.SIGNAL_HZ) * 1e9:.3f}, transistors {transistors * 1e9:.3f}",
+             f"  bridge {bridge_noise(p) * 1e9:.2f} nV/rtHz ({p.bridge_resistance:.0f} Ohm)"]
+    return "\n".join(lines)
+
+
+def bench():
+    """The sign-off command bench: one corner, from the SIGNOFF_ environment."""
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        temperature = float(os.environ["SIGNOFF_TEMP"]) + ZERO_CELSIUS
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"sign-off environment incomplete: {error}") from None
+    p, transistors, transistor_gain, _, _ = model_run(header, [netlist], folder, temperature)
+    print(describe(p, transistors, transistor_gain), file=sys.stderr)
+    print(f"noise_error_pct = {percent_error(input_noise(p, blocks.SIGNAL_HZ), transistors):.4f}")
+    if corner == "tt":
+        print(f"nemi_ut = {nemi(p) * 1e6:.4f}")
+
+
+def report(samples_path, folder):
+    """make model: NEMI at tt on the extracted core, and the yield of the mismatch run's samples."""
+    sys.path.insert(0, str(blocks.ROOT / "tools"))
+    import sim
+
+    entry = sim.corner("tt")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(sim.header(entry, entry["vdd"], entry["temp"], 0))
+    netlists = [blocks.ROOT / "build" / "extracted" / "fg_core.spice",
+                blocks.ROOT / "build" / "netlist" / "fg_inswitch.spice",
+                blocks.ROOT / "build" / "netlist" / "fg_outmux.spice"]
+    p, transistors, transistor_gain, chain, values = model_run(header, netlists, folder,
+                                                               entry["temp"] + ZERO_CELSIUS)
+    mismatch_header = folder / "mismatch_header.spice"
+    mismatch_header.write_text(sim.header(entry, entry["vdd"], entry["temp"], 1))
+    coefficients, offset_3sigma = offset(p, chain, values, mismatch_header, folder)
+
+    print("model at tt, fg_core extracted, fg_inswitch and fg_outmux schematic")
+    print(describe(p, transistors, transistor_gain))
+    error = percent_error(input_noise(p, blocks.SIGNAL_HZ), transistors)
+    print(f"  noise error against the transistors {error:+.3f} %")
+    drop = abs(gain(p.gm1, p.rds1, p.rds3, p.rs, blocks.SIGNAL_HZ, PAD)) / abs(gain(p.gm1, p.rds1, p.rds3, p.rs)) - 1
+    print(f"  pad pole on the test path at 22.5 kHz {100 * drop:+.3f} % of gain")
+    print(f"  Pelgrom coefficient from {blocks.MISMATCH_COPIES} copies of each unit (seed 1): "
+          f"pair {coefficients['pair'] * 1e3:.2f} mV um, loads {coefficients['load'] * 1e3:.2f} mV um; "
+          f"input offset 3 sigma {offset_3sigma * 1e3:.3f} mV")
+    print(f"NEMI over {BAND[0] / 1e3:g} to {BAND[1] / 1e3:g} kHz at {SENSITIVITY} Vrms/T: {nemi(p) * 1e6:.3f} uT")
+
+    limits = {row["name"]: row for row in tomllib.loads(sim.LIMITS.read_text())["spec"]}
+    gain_min = limits["lowsupply_gain"]["min"]
+    vcm_max = limits["lowsupply_cm"]["max"]
+    samples = read_samples(samples_path)
+    passing, failing, fits = low_supply_yield(samples, gain_min, vcm_max)
+    (gain_mean, gain_sigma), (vcm_mean, vcm_sigma) = fits["gain_db"], fits["vcm_error_mv"]
+    print(f"low-supply yield at ss_cold, 1.62 V (gain >= {gain_min} dB, |vcm error| <= {vcm_max} mV), "
+          f"samples of make mc VDD=1.62 with the core from its schematic: "
+          f"{passing} of {len(samples)} samples pass")
+    print(f"  normal fit of the {len(samples)} samples: gain {gain_mean:.3f} dB, sigma {gain_sigma:.3f} dB "
+          f"({(gain_mean - gain_min) / gain_sigma:.1f} sigma above the limit); vcm error {vcm_mean:.2f} mV, "
+          f"sigma {vcm_sigma:.2f} mV ({(vcm_max - abs(vcm_mean)) / vcm_sigma:.1f} sigma inside the limit)")
+    print(f"  estimated failing fraction {failing:.2e}, yield {100 * (1 - failing):.4f} %")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--samples", help="mismatch samples (CSV of tools/mc.py) for make model")
+    parser.add_argument("--dir", default=str(blocks.ROOT / "build" / "model"), help="run folder for make model")
+    args = parser.parse_args()
+    try:
+        if args.samples:
+            report(args.samples, args.dir)
+        else:
+            bench()
+    except (BlockError, ModelError, OSError) as error:
+        sys.exit(f"model: {error}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

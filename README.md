@@ -55,6 +55,23 @@ The drawn core alone is signed off by `signoff run signoff/preamp_core.toml`: DR
 
 `make devices` prints each device group's share of the noise from a bench that builds the core from its schematic subcells. At ss_hot the pair gives 3.50 nV/rtHz thermal and 1.65 flicker, the loads 3.24 thermal and 2.02 flicker, and the two bridge switches 1.38. The tail keeps 214 mV above Vdsat at ss_cold.
 
+## Model
+
+fg/model.py reads like its equations. The gain is gm1 (rds1 // rds3 // Rs), with the pad's pole on the test path. The input noise is the root sum of the squares of the pair's, the loads', the bridge switches' and the rest's thermal and flicker terms. The offset follows Pelgrom's law for the pair and loads. No device parameter is typed in. At each corner the model bench runs the chain once, finds the devices by model name and terminal nets (so the extracted core's renumbered fingers are found too), and takes gm, gds, Ron and Rs from the operating point. Each group's channel noise factor and flicker law come from a .noise sweep that has no point at 22.5 kHz. The model then predicts the noise at 22.5 kHz, and the same run's .noise at 22.5 kHz is the transistors' figure. doc/design_notes.rst has the fitted values and the switch fault as the model sees it.
+
+`make model` runs the model at tt with the extracted core and prints the following. NEMI takes the bench bridge's own noise (four 2 kOhm arms, 5.76 nV/rtHz) and the amplifier's over 19.5 to 25.5 kHz at 0.85 Vrms/T. The yield reads the samples of `make mc VDD=1.62` (ss_cold, 1.62 V, seeds 1 to 40), which it reruns when the netlists change.
+
+| figure | model | transistors |
+|---|---|---|
+| input noise at 22.5 kHz | 5.010 nV/rtHz | 5.010 nV/rtHz |
+| gain at 22.5 kHz | 39.30 dB | 39.29 dB |
+| NEMI over 19.5 to 25.5 kHz | 0.696 uT | |
+| input offset, 3 sigma (Pelgrom fit of 100 copies of each unit) | 0.58 mV | 0.51 mV (offset row, 40 samples) |
+| low-supply samples with gain of at least 34 dB and vcm error within 100 mV | | 40 of 40 |
+| low-supply failing fraction, normal fit of the 40 samples | 4.4e-12 | |
+
+The normal fit puts the gain at 39.73 dB with a sigma of 0.065 dB, and the common-mode error at -44.3 mV with a sigma of 8.2 mV, 6.8 sigma inside its limit, so the common mode sets the low-supply yield. The two figures are taken as independent.
+
 ## Tools and set-up
 
 The project needs ngspice 45, xschem, Magic, Netgen and KLayout, the SKY130 kit under `PDK_ROOT`, Icarus Verilog 13 in /usr/local/bin (ngspice's d_cosim reads only its compiled files, so the older Icarus of the distribution must not be used), OpenROAD, Yosys and the OpenROAD flow scripts under `FLOW_HOME` with their sky130hd platform, Python 3.11 with numpy, pytest and matplotlib (`make test` installs them from requirements.txt where they are missing), and the sign-off command `signoff`, which is installed on the machine and is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that fails stands in `signoff/pending`.
@@ -72,6 +89,7 @@ On a fresh clone, `make test` builds everything from source (netlists, the drawn
 | `make testmode` | production test through fg_testctl in one transient with the core extracted: shorts the inputs and prints the output offset read at test_out, nulls test_in in drive mode, drives a tone from test_in and reads each mux channel at test_out against the normal path (`CORNER`, `VDD` and `TEMP` as for `make sim`) |
 | `make logic` | the self-checking bench and the reset test of fg_testctl in Icarus, printing failures and reset_unknowns |
 | `make flow` | the stock OpenROAD flow of fg_testctl on sky130hd into build/flow, printing route violations and the worst setup and hold slack at the slow and fast Liberty corners with a 5% derate |
+| `make model` | the model at tt: NEMI, noise and gain against the transistors, offset, and the low-supply yield from the mismatch samples |
 | `make layout-png` | renders doc/fg_core_layout.png from the GDS (KLayout, through `PYTHON_EXE`); the PNG is committed with this generator |
 | `make datasheet` | writes every row's worst figure to doc/datasheet_figures.rst from the last `make signoff` run (it fails if there is none) and draws the datasheet plots in doc/; both are committed with their generator |
 | `make test` | netlists every cell, draws and extracts the core, and runs the tests |
@@ -102,7 +120,7 @@ fg_testctl has the pins test_clk (up to 10 MHz), test_data, test_load and rst_n,
 | flow | the OpenROAD flow's configuration, constraints and slack script for fg_testctl |
 | layout | the Magic script that draws fg_core |
 | benches | one ngspice deck for each bench, the bridge model, the shared fixture, the static selects, the controller through d_cosim, the tester, and the top opened at vbn; blocks/ holds block benches |
-| fg | measurement code used by the benches (sine fit, zero crossing, Tian loop gain) and the runner of plain decks |
+| fg | measurement code used by the benches (sine fit, zero crossing, Tian loop gain), the runner of plain decks, the model with its block runs, and the datasheet's table |
 | tools | plain ngspice runs at a corner, the mismatch run, the sweeps, the extracted wire loads and the layout picture |
 | signoff | the two configurations, the locked limits and the pending list |
 | tests | tests of the measurement code, the tools and the make targets; cases/ holds their inputs and the planted faults |
