@@ -19,6 +19,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # signoff leaves as schematics even where fg_core itself is extracted.
 NETLISTS = {
     "preamp": {"*": "extracted core, schematic switches and mux",
+               "chain": "extracted core, schematic switches and mux, controller RTL",
+               "testpath": "extracted core, schematic switches and mux, controller RTL",
                "cmloop": "schematic subcells",
                "model": "model", "logic": "RTL", "flow": "routed controller"},
     "preamp_core": {"*": "extracted core alone"},
@@ -192,6 +194,10 @@ def figure_lines(config, limits, values, verdicts, pending, configuration):
                 raise DatasheetError(f"{config}: row {name} has figures but report.json says {verdict or 'nothing'}")
             unit = f" {spec['unit']}" if spec.get("unit") else ""
             status = f"missed, pending: {reason}" if verdict == "missed" and reason else verdict
+            # A command bench with no_corners runs once; signoff files its figure under tt.
+            if any(bench_entry.get("name") == bench and "no_corners" in bench_entry
+                   for bench_entry in configuration.get("bench", [])):
+                where = "one run, no SPICE corner"
             line.update(value=value, worst=f"{value:.4g}{unit}", where=where, status=status)
         elif reason is not None:
             if verdict == "met":

@@ -87,6 +87,16 @@ def test_table_of_the_cases(tmp_path):
     assert rows["gain"]["run"] == "signoff run signoff/preamp.toml"
 
 
+def test_command_bench_without_corners_runs_once(tmp_path):
+    root = project(tmp_path)
+    configuration = root / "signoff" / "preamp.toml"
+    configuration.write_text(configuration.read_text() + '\n[[bench]]\nname = "ac"\ncommand = "true"\n'
+                             'no_corners = "one run"\n')
+    rows = by_row(table(root)[0])
+    assert rows["gain"]["where"] == "one run, no SPICE corner"
+    assert rows["cm_phase_margin"]["where"] == "ff_cold"
+
+
 def test_pending_row_prints_pending_and_never_met(tmp_path):
     lines, text = table(project(tmp_path))
     row = by_row(lines)["model_noise"]
