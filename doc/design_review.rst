@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before circuit work by reading the specification and the plan and working concrete cases through them. A second set of cases (12 and 13) was found later by reading the plan, with nothing simulated. Case 12 was not simulated in its planned form here: the circuit was built with the suggested fix and measured. Case 14 was found by the testpath bench while building the first circuit.
 
-Cases 15 to 19 and 23 come from a review of the first circuit and of the plan for the drawn core. 15 and 16 were found by typing the make targets as the specification writes them, 17 by reading the cmloop bench, 18 and 19 by a reviewer with no part in the plan (18 shown with the node renaming of an extracted run), and 23 by running ``make test`` on a fresh clone. Cases 20 to 22 bear on the test controller and the model and are not built yet.
+Cases 15 to 23 come from a review of the first circuit and of the plan for the drawn core, the model and the controller. 15 and 16 were found by typing the make targets as the specification writes them, 17 by reading the cmloop bench, 18 to 22 by a reviewer with no part in the plan (18 shown with the node renaming of an extracted run, 20 with small d_cosim decks in ngspice 45), and 23 by running ``make test`` on a fresh clone.
 
 .. list-table::
    :header-rows: 1

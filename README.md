@@ -23,7 +23,7 @@ test_load --+   rst_n
 
 ## Results
 
-Every figure below was made by `signoff run signoff/preamp.toml` on this tree, with fg_core simulated from its extraction and fg_inswitch and fg_outmux from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). No figure yet comes from the model.
+Every figure below was made by `signoff run signoff/preamp.toml` on this tree, with fg_core simulated from its extraction and fg_inswitch and fg_outmux from their schematics with estimated wire loads. The test path and the whole chain run with fg_testctl's RTL in the transient through d_cosim. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). The two model rows come from the model, which is fitted at each corner from its own runs of the chain and compared with the same runs' transistors. The logic and flow rows run once, with no SPICE corner. Both configurations end SIGNOFF PASS. doc/datasheet.rst gives the same rows in one generated table.
 
 | row | limit | worst | where | tt |
 |---|---|---|---|---|
@@ -33,11 +33,17 @@ Every figure below was made by `signoff run signoff/preamp.toml` on this tree, w
 | gain on every mismatch sample, 1.62 V, -40 C | at least 34 dB | 39.58 dB | ss_cold, 40 samples | |
 | output common mode minus 0.5 V, every sample | within 100 mV | -66.6 mV | ss_cold, 40 samples | |
 | common-mode loop phase margin (2 pF, pad on outp, pad on outn) | at least 55 deg | 76.7 deg | ff_cold, pad | 80.1 deg |
-| gain through the test pads against the normal path | within 2 % | -0.21 % | ss_hot | -0.13 % |
+| gain through the test pads against the normal path, through the controller | within 2 % | -0.21 % | ss_hot | -0.12 % |
 | supply current, normal mode | at most 450 uA | 374.4 uA | tt | 374.4 uA |
-| whole chain from power-up, 50 uT tone | at least 34 dB | 36.85 dB | ss_hot | 39.29 dB |
+| whole chain from power-up, 50 uT tone, controller in reset then idle | at least 34 dB | 36.85 dB | ss_hot | 39.29 dB |
 | start-up to 10 mV of the final output common mode | at most 100 us | 17.5 us | ss_cold | 12.1 us |
+| model input noise at 22.5 kHz against the transistors | within 10 % | 0.002 % | ss_hot | 0.002 % |
+| fg_testctl bench mismatches against its reference model (2161 commands) | 0 | 0 | one run | |
+| fg_testctl outputs X or Z after reset | 0 | 0 | one run | |
+| fg_testctl route violations | 0 | 0 | one run | |
+| fg_testctl setup and hold slack, 5% derate | at least 0 ns | setup 64.9 ns (slow), hold 0.37 ns (fast) | one run of each Liberty corner | |
 | PSRR at 22.5 kHz, worst of 40 samples (stretch) | at least 70 dB | 79.7 dB | tt | 79.7 dB |
+| model NEMI over 19.5 to 25.5 kHz, bridge and amplifier (stretch) | at most 1 uT | 0.696 uT | tt | 0.696 uT |
 
 The binding gain and noise rows, with the core from its schematic beside its extraction, were made by `make layout ext-sim CORNER=<corner>` (the switches and mux are schematics in both):
 
@@ -128,6 +134,6 @@ fg_testctl has the pins test_clk (up to 10 MHz), test_data, test_load and rst_n,
 
 ## Status
 
-`signoff/pending` lists every row and part not met or not built: the Python model, the test controller with its flow and the logic fault, the test path through the controller, and the datasheet. CI prints it on every run.
+Every row of the specification is built and met, and `signoff/pending` is empty. CI prints it on every run.
 
-Three faults are planted, each a patch that the faults check applies to a copy: the bridge switches drawn at W = 6 um (caught by the noise row), the mux's transmission gates driven with the wrong polarity (caught by the gain row), and the pair's drains strapped to the wrong outputs in the layout script (caught by lvs).
+Four faults are planted, each a patch that the faults check applies to a copy: the bridge switches drawn at W = 6 um (caught by the noise row, and the model's switch term follows it, see doc/design_notes.rst), the mux's transmission gates driven with the wrong polarity (caught by the gain row), the pair's drains strapped to the wrong outputs in the layout script (caught by lvs), and fg_testctl's bit counter stopping at 8, so a command of 9 bits applies (caught by the logic bench).
