@@ -5,6 +5,9 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from fg.blocks import BlockError, logical_lines  # noqa: E402
+
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.IGNORECASE)
 
@@ -24,18 +27,10 @@ def spice_number(text):
 
 def cards(text):
     """Logical lines: continuations joined, comments and blank lines dropped."""
-    joined = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise WireLoadError("continuation before any line")
-            joined[-1] += " " + stripped[1:]
-        else:
-            joined.append(stripped)
-    return joined
+    try:
+        return logical_lines(text)
+    except BlockError as error:
+        raise WireLoadError(str(error)) from None
 
 
 def totals(text, cell, nets):
