@@ -132,7 +132,8 @@ def main():
     tag = "_".join([deck.stem, args.corner, str(args.seed)] + (["extracted"] if swaps else []))
     run = pathlib.Path(args.dir or ROOT / "build" / "sim" / tag)
     # Data of an earlier run must not pass for this one's.
-    if run.resolve().is_relative_to(ROOT / "build"):
+    build = ROOT / "build"
+    if run.resolve() != build and run.resolve().is_relative_to(build):
         shutil.rmtree(run, ignore_errors=True)
     run.mkdir(parents=True, exist_ok=True)
     try:
