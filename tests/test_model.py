@@ -17,6 +17,38 @@ from fg.model import Flicker, ModelError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
+# A three-point noise sweep in ngspice's ASCII rawfile layout, typed in: one pair device
+# whose output noise equals the total, so its input-referred density is (total / gain)^2.
+SWEEP_RAW = """\
+Title: model block runs: operating point and noise of the chain
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 5
+No. Points: 3
+Variables:
+	0	frequency	frequency grid=3
+	1	inoise_spectrum	voltage-density
+	2	onoise_spectrum	voltage-density
+	3	onoise.m.xfg.xcore.x1.msky130_fd_pr__pfet_01v8_lvt	voltage-density
+	4	onoise.m.xfg.xcore.x1.msky130_fd_pr__pfet_01v8_lvt.1overf	voltage-density
+Values:
+ 0	1.000000000000000e+02
+	4.000000000000000e-09
+	4.000000000000000e-07
+	4.000000000000000e-07
+	3.000000000000000e-07
+ 1	1.000000000000000e+03
+	3.000000000000000e-09
+	3.000000000000000e-07
+	3.000000000000000e-07
+	1.000000000000000e-07
+ 2	1.000000000000000e+04
+	2.500000000000000e-09
+	2.500000000000000e-07
+	2.500000000000000e-07
+	3.000000000000000e-08
+"""
+
 
 def example(**changes):
     """A hand-worked operating point at 300 K."""
@@ -117,13 +149,21 @@ class Fits(unittest.TestCase):
 
 
 class Sweep(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.raw = pathlib.Path(self.folder.name) / "sweep.raw"
+        self.raw.write_text(SWEEP_RAW)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
     def test_read_raw(self):
-        data = blocks.read_raw(CASES / "model_sweep.raw")
+        data = blocks.read_raw(self.raw)
         self.assertEqual(list(data["frequency"]), [100.0, 1000.0, 10000.0])
         self.assertAlmostEqual(data["inoise_spectrum"][1], 3e-9)
 
     def test_truncated_raw_fails(self):
-        text = (CASES / "model_sweep.raw").read_text()
+        text = SWEEP_RAW
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "sweep.raw"
             for cut in (len(text) - 30, text.index("Values:") + 3, text.index("Variables:")):
@@ -132,7 +172,7 @@ class Sweep(unittest.TestCase):
                     blocks.read_raw(path)
 
     def test_garbled_number_fails(self):
-        text = (CASES / "model_sweep.raw").read_text().replace("3.000000000000000e-09", "3.0000000000000x0e-09")
+        text = SWEEP_RAW.replace("3.000000000000000e-09", "3.0000000000000x0e-09")
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "sweep.raw"
             path.write_text(text)
@@ -144,7 +184,7 @@ class Sweep(unittest.TestCase):
             blocks.read_raw(CASES / "no_such.raw")
 
     def test_group_densities_refer_to_the_input(self):
-        data = blocks.read_raw(CASES / "model_sweep.raw")
+        data = blocks.read_raw(self.raw)
         densities = model.group_densities(data, {"pair": ["xfg.xcore.x1"]})
         total, flicker = densities["pair"]
         self.assertAlmostEqual(total[0], 16e-18)
@@ -152,12 +192,12 @@ class Sweep(unittest.TestCase):
         self.assertAlmostEqual(densities["rest"][0][2], 0.0)
 
     def test_missing_group_fails(self):
-        data = blocks.read_raw(CASES / "model_sweep.raw")
+        data = blocks.read_raw(self.raw)
         with self.assertRaises(ModelError):
             model.group_densities(data, {"pair": ["xfg.xcore.x1"], "loads": ["xfg.xcore.x7"]})
 
     def test_devices_that_miss_the_total_fail(self):
-        data = blocks.read_raw(CASES / "model_sweep.raw")
+        data = blocks.read_raw(self.raw)
         data["onoise_spectrum"] = data["onoise_spectrum"] * 1.1
         with self.assertRaises(ModelError):
             model.group_densities(data, {"pair": ["xfg.xcore.x1"]})
