@@ -19,7 +19,6 @@ xctl vddd 0 test_clk test_data test_load rst_n sel_bridge sel_short sel_drive se
 * Icarus runs one analysis per ngspice process, so the whole test is one transient:
 * reset, inputs shorted and each output read at the pad, the null of test_in in drive
 * mode, the tone on each mux channel, and the normal path from the bridge.
-.param tone_start=250u
 vrst rst_source 0 pwl(0 {vddd} 0.5u {vddd} 0.502u 0 1u 0 1.002u {vddd})
 xshort_outp 0 clk1 0 data1 0 load1 serial_command cmd=165 start=2u level={vddd}
 xshort_outn clk1 clk2 data1 data2 load1 load2 serial_command cmd=166 start=30u level={vddd}
