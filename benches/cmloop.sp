@@ -9,7 +9,7 @@ common-mode loop gain by Tian's method, with and without the pad on either outpu
 .include benches/static_mode.spice
 
 xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out
-+ sel_bridge sel_short sel_drive sel_outp sel_outn vbn vbn_loop first_gauge_open
++ sel_bridge sel_short sel_drive sel_outp sel_outn en vbn vbn_loop first_gauge_open
 
 vtian vbn vbn_loop dc 0 ac 1
 itian 0 vbn_loop dc 0 ac 0

@@ -2,10 +2,12 @@ gain of the preamp core alone at 22.5 kHz
 
 .include build/netlist/lvs/fg_core.spice
 
-xcore vdda 0 inp inn outp outn iref fg_core
+xcore vdda 0 inp inn outp outn iref en fg_core
 
-* supply and reference
+* supply, enable and reference
 vdda vdda 0 {vdd}
+ven en_drive 0 {vddd}
+ren en_drive en 1k
 iref iref 0 10u
 rref iref 0 10meg
 cref iref 0 1p

@@ -10,7 +10,7 @@ device figures of the core: tail headroom, gm of the pair and loads, noise share
 
 * The extracted core renumbers its devices, so these probes need the schematic subcells.
 xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out
-+ sel_bridge sel_short sel_drive sel_outp sel_outn vbn vbn_loop first_gauge_open
++ sel_bridge sel_short sel_drive sel_outp sel_outn en vbn vbn_loop first_gauge_open
 vclose vbn vbn_loop 0
 .options sparse
 

@@ -3,6 +3,7 @@
 .param power_up=0 ramp_time=10u
 .param excitation=1.2
 .param field_tone=0 test_level={excitation/2} test_tone=0 tone_delay=0
+.param enable_start=1 enable_final=1 enable_time=1
 
 * supplies
 vdda vdda 0 dc {vdd} ac 0 pwl(0 {vdd*(1-power_up)} {ramp_time} {vdd})
@@ -13,8 +14,16 @@ vexc exc 0 {excitation}
 vemf emf 0 dc 0 ac 1 sin(0 {field_tone} 22.5k)
 xbridge exc emf bridge_p bridge_n 0 bridge noisy={bridge_noisy}
 
+* enable through 1 kOhm, changing from enable_start to enable_final at enable_time
+ven en_drive 0 dc {enable_final*vddd}
++ pwl(0 {enable_start*vddd*(1-power_up)} {ramp_time} {enable_start*vddd}
++ {enable_time} {enable_start*vddd} {enable_time+10n} {enable_final*vddd})
+ren en_drive en 1k
+
 * 10 uA reference drawn out of iref
-iref iref 0 10u
+* The chip's reference is off while en is low, so this one follows en.
+iref iref 0 dc {10u*enable_final}
++ pwl(0 {10u*enable_start} {enable_time} {10u*enable_start} {enable_time+10n} {10u*enable_final})
 rref iref 0 10meg
 cref iref 0 1p
 

@@ -10,7 +10,7 @@ input-referred noise spectrum and device shares, core from its schematic subcell
 
 * The shares probe devices by name, so the core is built from its schematic subcells.
 xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out
-+ sel_bridge sel_short sel_drive sel_outp sel_outn vbn vbn_loop first_gauge_open
++ sel_bridge sel_short sel_drive sel_outp sel_outn en vbn vbn_loop first_gauge_open
 vclose vbn vbn_loop 0
 .options sparse
 

@@ -9,7 +9,7 @@ supply current from power-up, normal mode
 .include benches/static_mode.spice
 
 xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out
-+ sel_bridge sel_short sel_drive sel_outp sel_outn first_gauge
++ sel_bridge sel_short sel_drive sel_outp sel_outn en first_gauge
 
 .control
 set num_threads=1

@@ -240,7 +240,7 @@ def deck(chain, header, netlists, queries):
     lines = ["model block runs: operating point and noise of the chain",
              *[f".include {pathlib.Path(path).resolve()}" for path in includes],
              "xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out",
-             "+ sel_bridge sel_short sel_drive sel_outp sel_outn first_gauge",
+             "+ sel_bridge sel_short sel_drive sel_outp sel_outn en first_gauge",
              # KLU breaks .noise, so this deck keeps the sparse solver.
              ".options sparse", ".control", "set num_threads=1", "set filetype=ascii", "op"]
     lines += [f"print {query}" for query in queries]

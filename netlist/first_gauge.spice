@@ -1,11 +1,11 @@
 * first-gauge analog top
 
 .subckt first_gauge vdda vddd vss bridge_p bridge_n outp outn iref test_in test_out
-+ sel_bridge sel_short sel_drive sel_outp sel_outn
++ sel_bridge sel_short sel_drive sel_outp sel_outn en
 
 * blocks
 xinswitch vdda vddd vss bridge_p bridge_n test_in inp inn sel_bridge sel_short sel_drive fg_inswitch
-xcore vdda vss inp inn outp outn iref fg_core
+xcore vdda vss inp inn outp outn iref en fg_core
 xoutmux vddd vss outp outn test_out sel_outp sel_outn fg_outmux
 xwires vss inp inn outp outn test_out iref first_gauge_wires
 

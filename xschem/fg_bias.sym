@@ -7,15 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 60 -60 60 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 120 -60 120 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdda dir=inout}
 L 4 -80 0 -60 0 {}
 T {vdda} -55 -4 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=iref dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=vss dir=inout}
 L 4 -80 20 -60 20 {}
-T {iref} -55 16 0 0 0.2 0.2 {}
-B 5 77.5 37.5 82.5 42.5 {name=vbp dir=out}
-L 4 60 40 80 40 {}
-T {vbp} 55 36 0 1 0.2 0.2 {}
-T {@symname} 0 65 0 0 0.25 0.25 {hcenter=true}
+T {vss} -55 16 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=iref dir=inout}
+L 4 -80 40 -60 40 {}
+T {iref} -55 36 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=en dir=in}
+L 4 -80 60 -60 60 {}
+T {en} -55 56 0 0 0.2 0.2 {}
+B 5 77.5 57.5 82.5 62.5 {name=vbp dir=out}
+L 4 60 60 80 60 {}
+T {vbp} 55 56 0 1 0.2 0.2 {}
+B 5 77.5 77.5 82.5 82.5 {name=enb dir=out}
+L 4 60 80 80 80 {}
+T {enb} 55 76 0 1 0.2 0.2 {}
+B 5 77.5 97.5 82.5 102.5 {name=bypass dir=out}
+L 4 60 100 80 100 {}
+T {bypass} 55 96 0 1 0.2 0.2 {}
+T {@symname} 0 125 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -35 0 0 0.25 0.25 {hcenter=true}

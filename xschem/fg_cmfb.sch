@@ -11,6 +11,8 @@ C {ipin.sym} 0 -180 0 0 {name=p3 lab=outp}
 C {ipin.sym} 0 -150 0 0 {name=p4 lab=outn}
 C {ipin.sym} 0 -120 0 0 {name=p5 lab=vbp}
 C {opin.sym} 0 -90 0 0 {name=p6 lab=vbn}
+C {ipin.sym} 0 -60 0 0 {name=p7 lab=enb}
+C {ipin.sym} 0 -30 0 0 {name=p8 lab=bypass}
 
 T {sense, 500 kOhm a side} 160 0 0 0 0.3 0.3 {}
 T {4 x 125 kOhm: large against the 36 kOhm of rds1 // rds3, so gain drops under 1 dB} 160 30 0 0 0.2 0.2 {}
@@ -58,15 +60,11 @@ C {sky130_fd_pr/res_high_po.sym} 200 1340 0 0 {name=RD15 W=0.35 L=50 model=res_h
 C {sky130_fd_pr/res_high_po.sym} 200 1400 0 0 {name=RD16 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 1460 0 0 {name=RD17 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 1520 0 0 {name=RD18 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 470 0 0 {name=l105 lab=vdda}
-C {lab_pin.sym} 200 1250 0 1 {name=l106 lab=vcm_ref}
+C {lab_pin.sym} 200 470 0 0 {name=l105 lab=dtop}
+C {lab_pin.sym} 200 1250 0 1 {name=l106 lab=vtap}
 C {lab_pin.sym} 200 1550 0 0 {name=l107 lab=vss}
 N 180 500 180 1520 {lab=vss}
 C {lab_pin.sym} 180 500 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1300 0 0 {name=CREF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-T {0.8 pF against divider noise} 450 1290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 1270 0 0 {name=l109 lab=vcm_ref}
-C {lab_pin.sym} 400 1330 0 0 {name=l110 lab=vss}
 
 T {error amplifier} 860 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=M8 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -86,13 +84,13 @@ C {lab_pin.sym} 1100 280 0 0 {name=l119 lab=s7}
 C {lab_pin.sym} 1080 250 0 0 {name=l120 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 380 0 0 {name=M6 L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 900 350 0 0 {name=l121 lab=s6}
-C {lab_pin.sym} 900 380 0 1 {name=l122 lab=s6}
+C {lab_pin.sym} 900 380 0 1 {name=l122 lab=etail}
 C {lab_pin.sym} 860 380 0 0 {name=l123 lab=vcm_sense}
 C {lab_pin.sym} 900 410 0 0 {name=l124 lab=emir}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 380 0 0 {name=M7 L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {4/4 lvt: 16 um2 of gate for offset, low Vsg for headroom at 0.45 V} 1130 370 0 0 0.2 0.2 {}
+T {4/4 lvt: 16 um2 of gate for offset, low Vsg for headroom at 0.45 V; one well on etail with M6} 1130 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 350 0 0 {name=l125 lab=s7}
-C {lab_pin.sym} 1100 380 0 1 {name=l126 lab=s7}
+C {lab_pin.sym} 1100 380 0 1 {name=l126 lab=etail}
 C {lab_pin.sym} 1060 380 0 0 {name=l127 lab=vcm_ref}
 C {lab_pin.sym} 1100 410 0 0 {name=l128 lab=vbn}
 C {sky130_fd_pr/nfet_01v8.sym} 880 520 0 0 {name=M9 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -117,3 +115,52 @@ C {lab_pin.sym} 1400 410 0 0 {name=l144 lab=vss}
 C {capa.sym} 1500 380 0 0 {name=CW3 value=30f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1500 350 0 0 {name=l145 lab=vcm_ref}
 C {lab_pin.sym} 1500 410 0 0 {name=l146 lab=vss}
+
+T {reference filter} 560 420 0 0 0.3 0.3 {}
+T {The divider's ripple reaches the outputs as common mode, and mismatch turns a few % of it differential, so vcm_ref is low-passed; at DC it stays vdda x 5/18.} 560 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 560 0 0 {name=RR1 W=0.35 L=325 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 530 0 0 {name=ln2a lab=vtap}
+C {lab_pin.sym} 580 560 0 0 {name=ln2c lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 620 0 0 {name=RR2 W=0.35 L=325 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 620 0 0 {name=ln6c lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 680 0 0 {name=RR3 W=0.35 L=325 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 680 0 0 {name=ln10c lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 740 0 0 {name=RR4 W=0.35 L=325 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 580 740 0 0 {name=ln14c lab=vss}
+C {lab_pin.sym} 600 770 0 0 {name=ln34b lab=vcm_ref}
+T {4 x 2.4 MOhm of the 2 kOhm/sq poly, 9.6 MOhm in all at tt: a quarter of the area of the 320 Ohm/sq resistor} 650 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 700 0 0 {name=CR1 model=cap_mim_m3_1 W=30 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 700 0 0 {name=CR2 model=cap_mim_m3_1 W=30 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 670 0 0 {name=ln39c lab=vcm_ref}
+C {lab_pin.sym} 960 730 0 0 {name=ln39d lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 700 0 0 {name=CR3 model=cap_mim_m3_1 W=30 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 670 0 0 {name=ln39e lab=vcm_ref}
+C {lab_pin.sym} 1120 730 0 0 {name=ln39f lab=vss}
+C {lab_pin.sym} 800 670 0 0 {name=ln39a lab=vcm_ref}
+C {lab_pin.sym} 800 730 0 0 {name=ln39b lab=vss}
+T {4.3 pF: two 30 x 27 um (the kit draws no MIM over 30 um a side) and one 30 x 16 um, each where the drawn core has field; with 9.6 MOhm the pole sits at 3.9 kHz at tt and 5.2 kHz at ff_cold (an .ac of the filter alone)} 1170 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MBY L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 870 0 0 {name=ln44a lab=vtap}
+C {lab_pin.sym} 820 900 0 1 {name=ln44b lab=vss}
+C {lab_pin.sym} 780 900 0 0 {name=ln44c lab=bypass}
+C {lab_pin.sym} 820 930 0 0 {name=ln44d lab=vcm_ref}
+T {shorts the filter resistor while fg_bias's timer runs, so start-up waits on the divider alone} 850 890 0 0 0.2 0.2 {}
+T {power-down} 560 1040 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1140 0 0 {name=MDS L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1110 0 0 {name=ln51a lab=vdda}
+C {lab_pin.sym} 620 1140 0 1 {name=ln51b lab=vdda}
+C {lab_pin.sym} 580 1140 0 0 {name=ln51c lab=enb}
+C {lab_pin.sym} 620 1170 0 0 {name=ln51d lab=dtop}
+T {2/0.5: 3 kOhm on, 1 mV off vcm_ref; opens the divider} 650 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=MVN L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1250 0 0 {name=ln57a lab=vbn}
+C {lab_pin.sym} 620 1280 0 1 {name=ln57b lab=vss}
+C {lab_pin.sym} 580 1280 0 0 {name=ln57c lab=enb}
+C {lab_pin.sym} 620 1310 0 0 {name=ln57d lab=vss}
+T {holds the loads off} 650 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1420 0 0 {name=MVS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1390 0 0 {name=ln63a lab=vcm_sense}
+C {lab_pin.sym} 620 1420 0 1 {name=ln63b lab=vss}
+C {lab_pin.sym} 580 1420 0 0 {name=ln63c lab=enb}
+C {lab_pin.sym} 620 1450 0 0 {name=ln63d lab=vss}
+T {takes both outputs to vss through the sense resistors} 650 1410 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 120 -60 120 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 160 -60 160 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdda dir=inout}
 L 4 -80 0 -60 0 {}
 T {vdda} -55 -4 0 0 0.2 0.2 {}
@@ -26,5 +26,11 @@ T {vbp} -55 76 0 0 0.2 0.2 {}
 B 5 77.5 97.5 82.5 102.5 {name=vbn dir=out}
 L 4 60 100 80 100 {}
 T {vbn} 55 96 0 1 0.2 0.2 {}
-T {@symname} 0 125 0 0 0.25 0.25 {hcenter=true}
+B 5 -82.5 97.5 -77.5 102.5 {name=enb dir=in}
+L 4 -80 100 -60 100 {}
+T {enb} -55 96 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=bypass dir=in}
+L 4 -80 120 -60 120 {}
+T {bypass} -55 116 0 0 0.2 0.2 {}
+T {@symname} 0 165 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -35 0 0 0.25 0.25 {hcenter=true}

@@ -12,11 +12,16 @@ C {ipin.sym} 0 -150 0 0 {name=p4 lab=inn}
 C {opin.sym} 0 -120 0 0 {name=p5 lab=outp}
 C {opin.sym} 0 -90 0 0 {name=p6 lab=outn}
 C {iopin.sym} 0 -60 0 0 {name=p7 lab=iref}
+C {ipin.sym} 0 -30 0 0 {name=p8 lab=en}
 
 C {fg_bias.sym} 200 0 0 0 {name=xbias}
 C {lab_pin.sym} 120 0 0 0 {name=l1 lab=vdda}
-C {lab_pin.sym} 120 20 0 0 {name=l2 lab=iref}
-C {lab_pin.sym} 280 40 0 1 {name=l3 lab=vbp}
+C {lab_pin.sym} 120 20 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} 120 40 0 0 {name=l3 lab=iref}
+C {lab_pin.sym} 120 60 0 0 {name=l30 lab=en}
+C {lab_pin.sym} 280 60 0 1 {name=l31 lab=vbp}
+C {lab_pin.sym} 280 80 0 1 {name=l32 lab=enb}
+C {lab_pin.sym} 280 100 0 1 {name=l33 lab=bypass}
 
 C {fg_amp.sym} 600 0 0 0 {name=xamp}
 C {lab_pin.sym} 520 0 0 0 {name=l4 lab=vdda}
@@ -35,6 +40,8 @@ C {lab_pin.sym} 920 40 0 0 {name=l14 lab=outp}
 C {lab_pin.sym} 920 60 0 0 {name=l15 lab=outn}
 C {lab_pin.sym} 920 80 0 0 {name=l16 lab=vbp}
 C {lab_pin.sym} 1080 100 0 1 {name=l17 lab=vbn}
+C {lab_pin.sym} 920 100 0 0 {name=l34 lab=enb}
+C {lab_pin.sym} 920 120 0 0 {name=l35 lab=bypass}
 
 T {wire loads between the blocks} 0 260 0 0 0.3 0.3 {}
 C {capa.sym} 100 340 0 0 {name=CW1 value=100f m=1 lvs_ignore=open}
