@@ -1,4 +1,15 @@
-# fg_core from the kit's device generators; microns, symmetric about x = 0
+# fg_core from the kit's device generators; microns, y = 0 at the top edge, x = 0 on the centre line
+#
+# Floorplan, top to bottom:
+#   tail band   the tail source M5 with its bias diode in the middle; on its left the enable
+#               logic, iref switches and start-up timer; on its right CF; under it CT and RF
+#   pair        two rows of the input pair, facing each other over the inp and inn bands
+#   loads       two rows of the loads, facing each other over the vbn band
+#   MIM band    CR1, CSN, CCN | CCP, CSP, CR2, each right-hand one mirrored sideways
+#   loop band   the error amplifier and its switches, CR3 over them, the resistor arrays, a channel
+#               of bands
+# Metal2 bands run across, metal3 risers run up and down over the rows. Every MIM sits over
+# field, with at most metal2 bands under it (capm.10). A p-tap ring on vss closes the core.
 
 drc off
 load fg_core
@@ -32,18 +43,20 @@ proc place {name device x y params} {
 }
 
 # stripes
-# Metal2 bands run across and metal3 risers run up and down. Both are kept by net, and via2 is
-# put wherever a band meets a riser of its own net, so a crossing of two nets needs no care.
+# Bands (metal2) and risers (metal3) are kept by net, and via2 is put wherever a band meets a
+# riser of its own net, so a crossing of two nets needs no care.
 set bands {}
 set risers {}
 proc band {net x1 x2 y1 y2} {
     rect metal2 $x1 $y1 $x2 $y2
-    lappend ::bands [list $net $x1 $y1 $x2 $y2]
+    lappend ::bands [list $net [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2]
 }
 proc riser {net x1 y1 x2 y2} {
     rect metal3 $x1 $y1 $x2 $y2
-    lappend ::risers [list $net $x1 $y1 $x2 $y2]
+    lappend ::risers [list $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
 }
+# a riser 0.6 um wide centred on x
+proc line {net x y1 y2 {half 0.3}} { riser $net [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
 
 # metal1 drop into a band
 # A via1 narrower than 0.26 um cuts nothing, and via.5a wants metal1 past it, so drops are 0.26 wide.
@@ -100,144 +113,256 @@ proc mos {name device w l x y side columns gates ring column_bands gate_bands {o
             drop $gx $bar [dict get $gate_bands $net] 0.15
         }
     }
+    return [list $x1 $y1 $x2 $y2]
 }
 
-# resistor array
-proc resistors {name l x y count} {
-    place $name sky130_fd_pr__res_high_po_0p35 $x $y [list l $l nx $count guard 0]
-    set ::array [dict create x $x y $y l $l count $count]
+# resistor arrays
+# Segments of one generator cell sit 0.83 um apart; links of metal1 join them end to end.
+set arrays [dict create]
+proc resistors {name device l x y count} {
+    place $name $device $x $y [list l $l nx $count guard 0]
+    dict set ::arrays $name [dict create x $x y $y l $l count $count]
 }
-proc segment {i} { expr {[dict get $::array x] + ($i - ([dict get $::array count] - 1) / 2.0) * 0.83} }
-proc segment_end {side} {
-    expr {[dict get $::array y] + ($side eq "top" ? 1 : -1) * ([dict get $::array l] / 2.0 + 1.0)}
+proc segment {name i} {
+    set a [dict get $::arrays $name]
+    expr {[dict get $a x] + ($i - ([dict get $a count] - 1) / 2.0) * 0.83}
 }
-proc chain {first count {side top}} {
+proc segment_end {name side} {
+    set a [dict get $::arrays $name]
+    expr {[dict get $a y] + ($side eq "top" ? 1 : -1) * ([dict get $a l] / 2.0 + 1.0)}
+}
+proc chain {name first count {side top}} {
     for {set i 0} {$i < $count - 1} {incr i} {
-        set end [segment_end [expr {($i % 2 == 0) == ($side eq "top") ? "top" : "bottom"}]]
-        set left [segment [expr {$first + $i}]]
+        set end [segment_end $name [expr {($i % 2 == 0) == ($side eq "top") ? "top" : "bottom"}]]
+        set left [segment $name [expr {$first + $i}]]
         rect metal1 [expr {$left - 0.125}] [expr {$end - 0.3}] [expr {$left + 0.955}] [expr {$end + 0.3}]
     }
 }
-proc tap {i side extent} { drop [segment $i] [segment_end $side] $extent 0.15 }
+proc tap {name i side extent} { drop [segment $name $i] [segment_end $name $side] $extent 0.15 }
+
+# dummy segments: both ends to vss, so they carry no current and LVS drops them
+proc dummy_segment {name i side extent} {
+    tap $name $i $side $extent
+    set x [segment $name $i]
+    set outside [expr {$i ? $x + 0.55 : $x - 0.55}]
+    foreach end {top bottom} {
+        set y [segment_end $name $end]
+        rect metal1 [expr {$x + ($i ? -0.15 : 0.15)}] [expr {$y - 0.3}] [expr {$outside + ($i ? 0.15 : -0.15)}] [expr {$y + 0.3}]
+    }
+    rect metal1 [expr {$outside - 0.15}] [expr {[segment_end $name bottom] - 0.3}] \
+        [expr {$outside + 0.15}] [expr {[segment_end $name top] + 0.3}]
+}
 
 # MIM capacitor
-# Placed by the centre of its capm. The top plate leaves over its top edge by a metal4 handle to a
-# metal3 riser 1.34 um clear of capm (capm.11). The generator puts the bottom plate's via3 and
-# metal4 on the right, so no handle runs out that way at plate height.
-proc mim {name size x y net riser_x riser_from {riser_to {}}} {
-    if {$riser_to eq {}} { set riser_to $riser_from }
-    place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x + 0.73}] $y [list w $size l $size]
-    set top [expr {$y + $size / 2.0}]
+# Placed by the centre of its capm, w across and l up. The top plate leaves over its top edge by a
+# metal4 handle to a metal3 riser 1.34 um clear of capm (capm.11), on the side away from the
+# generator's bottom-plate contact. The bottom plate meets a metal3 stub beyond that contact.
+# mirror 1 turns the cell sideways, so the contact and stub face left and the riser right.
+proc mim {name w l x y net stub_net stub_from stub_to {mirror 0}} {
+    set shift [expr {$mirror ? -0.73 : 0.73}]
+    place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x + $shift}] $y [list w $w l $l]
+    if {$mirror} {
+        select cell $name
+        sideways
+        select clear
+    }
+    set top [expr {$y + $l / 2.0}]
+    set side [expr {$mirror ? 1 : -1}]
+    set edge [expr {$x + $side * $w / 2.0}]
+    set riser_x [expr {$edge + $side * 1.64}]
     # top plate handle
-    set handle [expr {$riser_x < $x ? $x - $size / 2.0 + 0.5 : $x + $size / 2.0 - 2.5}]
-    rect metal4 $handle [expr {$top - 1.0}] [expr {$handle + 2.0}] [expr {$top + 1.5}]
-    rect metal4 [expr {min($riser_x - 0.3, $handle)}] [expr {$top + 0.9}] \
-        [expr {max($riser_x + 0.3, $handle + 2.0)}] [expr {$top + 1.5}]
-    # riser
+    set handle [expr {$edge - $side * 0.5}]
+    rect metal4 $handle [expr {$top - 1.0}] [expr {$handle - $side * 2.0}] [expr {$top + 1.5}]
+    rect metal4 [expr {$riser_x + $side * 0.3}] [expr {$top + 0.9}] [expr {$handle - $side * 2.0}] [expr {$top + 1.5}]
     rect via3 [expr {$riser_x - 0.2}] [expr {$top + 1.0}] [expr {$riser_x + 0.2}] [expr {$top + 1.4}]
-    riser $net [expr {$riser_x - 0.3}] [expr {min($top + 0.9, $riser_from)}] \
-        [expr {$riser_x + 0.3}] [expr {max($top + 1.5, $riser_to)}]
+    # bottom plate stub
+    set far [expr {$x - $side * ($w / 2.0 + 1.6)}]
+    riser $stub_net $far $stub_from [expr {$far - $side * 2.4}] $stub_to
+    return [list $riser_x [expr {$top + 1.5}]]
 }
 
-# trunks
-set trunks {tail 135.5 inp -137.5 inn 137.5 outn -139.5 outp 139.5 vbn 141.5 vbp -143.5 vdda 145.5 vss 147.5}
-proc reach {net side} {
-    set x [dict get $::trunks $net]
-    expr {$side eq "left" ? -abs($x) - 0.7 : abs($x) + 0.7}
+# vss ring
+# A p-tap strip with its li, and a metal1 strip on mcon beside it, all round the core.
+proc ring_side {x1 y1 x2 y2 vertical} {
+    # x1 y1 x2 y2 is the outer strip, 1.3 um across; the tap takes the outer 0.6
+    if {$vertical} {
+        set out [expr {$x1 < 0 ? $x1 : $x2}]
+        set in [expr {$x1 < 0 ? 1 : -1}]
+        rect psd $out $y1 [expr {$out + $in * 0.6}] $y2
+        rect psc [expr {$out + $in * 0.215}] [expr {$y1 + 1.6}] [expr {$out + $in * 0.385}] [expr {$y2 - 1.6}]
+        rect locali $x1 $y1 $x2 $y2
+        rect mcon [expr {$out + $in * 0.93}] [expr {$y1 + 1.6}] [expr {$out + $in * 1.1}] [expr {$y2 - 1.6}]
+        rect metal1 [expr {$out + $in * 0.8}] $y1 [expr {$out + $in * 1.23}] $y2
+    } else {
+        set out [expr {$y1 < -100 ? $y1 : $y2}]
+        set in [expr {$y1 < -100 ? 1 : -1}]
+        rect psd $x1 $out $x2 [expr {$out + $in * 0.6}]
+        rect psc [expr {$x1 + 1.6}] [expr {$out + $in * 0.215}] [expr {$x2 - 1.6}] [expr {$out + $in * 0.385}]
+        rect locali $x1 $y1 $x2 $y2
+        rect mcon [expr {$x1 + 1.6}] [expr {$out + $in * 0.93}] [expr {$x2 - 1.6}] [expr {$out + $in * 1.1}]
+        rect metal1 $x1 [expr {$out + $in * 0.8}] $x2 [expr {$out + $in * 1.23}]
+    }
+}
+# a vss band ending on the ring's metal1
+proc ring_tie {x y1 y2} {
+    set m [expr {$x < 0 ? -103.585 : 103.585}]
+    rect via1 [expr {$m - 0.13}] [expr {$y1 + 0.07}] [expr {$m + 0.13}] [expr {$y2 - 0.07}]
+    rect metal1 [expr {$m - 0.215}] [expr {$y1 - 0.1}] [expr {$m + 0.215}] [expr {$y2 + 0.1}]
 }
 
+set left -103.4
+set right 103.4
 
-# tail source and bias
+
+# tail band
 # M5 (72 fingers) and the bias diode MB (2 fingers) share one row of 10 um fingers with MB in the
 # middle, so the 36:1 mirror sees one gradient on both sides.
-set source_y 0
+set source_y -9.0
 set source [dict create \
-    vdda [list [expr {$source_y - 4.7}] [expr {$source_y - 0.4}]] \
-    tail [list [expr {$source_y + 0.4}] [expr {$source_y + 4.7}]] \
-    vbp  [list [expr {$source_y + 5.25}] [expr {$source_y + 5.95}]] \
-    iref [list [expr {$source_y + 6.3}] [expr {$source_y + 6.9}]]]
+    vdda  [list [expr {$source_y - 4.7}] [expr {$source_y - 0.4}]] \
+    tail  [list [expr {$source_y + 0.4}] [expr {$source_y + 4.7}]] \
+    vbp   [list [expr {$source_y + 5.25}] [expr {$source_y + 5.95}]] \
+    diode [list [expr {$source_y + 6.3}] [expr {$source_y + 6.9}]]]
 set columns {vdda}
 set gates {vdda}
 for {set f 1} {$f <= 74} {incr f} {
-    lappend gates [expr {$f == 37 || $f == 38 ? "iref" : "vbp"}]
-    lappend columns [expr {$f % 2 ? "vdda" : ($f == 38 ? "iref" : "tail")}]
+    lappend gates [expr {$f == 37 || $f == 38 ? "diode" : "vbp"}]
+    lappend columns [expr {$f % 2 ? "vdda" : ($f == 38 ? "diode" : "tail")}]
 }
 lappend columns vdda vdda
 lappend gates vdda
 mos m5_mb sky130_fd_pr__pfet_01v8 10 1 0 $source_y top $columns $gates vdda \
-    [dict filter $source key vdda tail] [dict filter $source key vbp iref]
+    [dict filter $source key vdda tail] [dict filter $source key vbp diode]
 
-# bands
-band vdda [reach vdda left] [reach vdda right] {*}[dict get $source vdda]
-band tail [reach tail left] [reach tail right] {*}[dict get $source tail]
-band vbp [reach vbp left] 62.5 {*}[dict get $source vbp]
-band iref -1.5 120 {*}[dict get $source iref]
+# M5's vdda band runs on under the enable logic and under CF to its stub; vbp runs on as the
+# logic's top gate band and to CF's riser.
+band vdda $left 96.2 {*}[dict get $source vdda]
+band tail -50.5 50.5 {*}[dict get $source tail]
+band vbp $left 61.2 {*}[dict get $source vbp]
+band diode -1.5 4.6 {*}[dict get $source diode]
 
-# RF
-resistors rf 10 58 [expr {$source_y - 7.5}] 10
-chain 0 10 bottom
-tap 0 top [dict get $source iref]
-tap 9 top [dict get $source vbp]
 
-# CF
-mim cf 30 -70 [expr {$source_y - 4}] vbp -86.95 [lindex [dict get $source vbp] 0]
-riser vdda -53.4 [expr {$source_y - 4.9}] -51.0 [expr {$source_y - 0.2}]
+# enable logic, iref switches and start-up timer
+# PMOS row on top with its gates up, NMOS row under it with its gates down; the columns of both
+# meet in one set of bands between them. The NMOS devices sit under MT's long gate, clear of the
+# PMOS columns. Risers at x = -56 to -54 join the gate bands of ena, ramp and en above and below
+# the rows, and ena's and ramp's column bands; enb's edge riser does the same for enb.
+set p_gate [dict create vbp [dict get $source vbp] \
+    en [list -4.6 -4.0] enb [list -5.5 -4.9] ena [list -6.4 -5.8] ramp [list -7.3 -6.7]]
+set logic [dict create vdda [dict get $source vdda] \
+    enb [list -14.5 -14.0] ena [list -15.3 -14.8] iref [list -16.1 -15.6] diode [list -16.9 -16.4] \
+    ramp [list -17.7 -17.2] bypass [list -18.5 -18.0] vbp [list -19.3 -18.8] vss [list -20.3 -19.6]]
+set n_gate [dict create en [list -25.0 -24.5] enb [list -25.8 -25.3] ena [list -26.6 -26.1] ramp [list -27.4 -26.9]]
+set p_y -9.2
+set n_y -22.6
+# MT 0.42/20 charges CT from vbp; the inverter pairs MI1 and MI2 make enb and ena from en
+mos mt sky130_fd_pr__pfet_01v8 0.42 20 -91.0 $p_y top {vdda ramp} {vbp} vdda $logic $p_gate
+mos mi1p sky130_fd_pr__pfet_01v8 0.42 2 -76.3 $p_y top {vdda enb} {en} vdda $logic $p_gate
+mos mi2p sky130_fd_pr__pfet_01v8 0.84 0.15 -71.9 $p_y top {vdda ena} {enb} vdda $logic $p_gate
+mos msp sky130_fd_pr__pfet_01v8 2 0.15 -68.2 $p_y top {iref diode} {enb} vdda $logic $p_gate
+mos mpu sky130_fd_pr__pfet_01v8 1 0.15 -64.5 $p_y top {vdda vbp} {ena} vdda $logic $p_gate
+mos mi3p sky130_fd_pr__pfet_01v8 0.84 0.5 -60.3 $p_y top {vdda bypass} {ramp} vdda $logic $p_gate
+mos mi1n sky130_fd_pr__nfet_01v8 1 0.15 -97.6 $n_y bottom {vss enb} {en} vss $logic $n_gate
+mos mi2n sky130_fd_pr__nfet_01v8 0.42 0.15 -94.4 $n_y bottom {vss ena} {enb} vss $logic $n_gate
+mos msn sky130_fd_pr__nfet_01v8 2 0.15 -91.2 $n_y bottom {iref diode} {ena} vss $logic $n_gate
+mos mr sky130_fd_pr__nfet_01v8 0.42 0.15 -88.0 $n_y bottom {vss ramp} {enb} vss $logic $n_gate
+mos mi3n sky130_fd_pr__nfet_01v8 0.42 2 -84.2 $n_y bottom {vss bypass} {ramp} vss $logic $n_gate
+
+foreach net {en enb ena ramp} { band $net $left -53.4 {*}[dict get $p_gate $net] }
+foreach net {en enb ena ramp} { band $net -101.3 -53.4 {*}[dict get $n_gate $net] }
+foreach net {enb ena iref bypass} { band $net $left -53.4 {*}[dict get $logic $net] }
+# diode runs on to MB's riser and RF, ramp to CT's riser, vbp to RF, vss to CT's stub
+band diode $left 26.6 {*}[dict get $logic diode]
+band ramp $left -47.2 {*}[dict get $logic ramp]
+band vbp $left 34.0 {*}[dict get $logic vbp]
+band vss -104.2 -11.9 {*}[dict get $logic vss]
+ring_tie -104 {*}[dict get $logic vss]
+foreach {net x} {ena -56.0 ramp -55.1 en -54.2} {
+    line $net $x [expr {[lindex [dict get $n_gate $net] 0] - 0.1}] [expr {[lindex [dict get $p_gate $net] 1] + 0.1}]
+}
+line diode 4.0 [expr {[lindex [dict get $logic diode] 0] - 0.1}] [expr {[lindex [dict get $source diode] 1] + 0.1}]
+
+# CT, 30 x 16 um under M5's left half
+mim ct 30 16 -31.0 -23.5 ramp vss -31.4 -15.6
+set ct_riser -47.64
+line ramp $ct_riser [expr {[lindex [dict get $logic ramp] 0] - 0.1}] -14.0
+
+# RF, ten 10 um segments under M5's right half; its top ends meet diode and vbp
+resistors rf sky130_fd_pr__res_high_po_0p35 10 30.0 -26.0 10
+chain rf 0 10 bottom
+tap rf 0 top [dict get $logic diode]
+tap rf 9 top [dict get $logic vbp]
+
+# CF, 30 x 30 um right of M5: top plate vbp, bottom plate vdda
+mim cf 30 30 77.0 -17.5 vbp vdda -31.9 -3.1
+line vbp 60.36 [expr {[lindex [dict get $source vbp] 0] - 0.1}] -1.0
 
 
 # input pair
-# Two rows of four 700 um units (28 fingers of 25 um): A is M1 (inp, outn), B is M2 (inn, outp).
-# Rows read A B B A and B A A B, so both sides share one centroid in x and y. Units start and end
+# Two rows of four 560 um units (20 fingers of 28 um): A is M1 (inp, outn), B is M2 (inn, outp).
+# Rows read B A A B over A B B A, so both sides share one centroid in x and y. Units start and end
 # on source columns and share their tail diffusion. The rows face each other with their gates,
 # over a channel that carries inp and inn.
-set upper -31.5
-set lower -59.9
-set edge [expr {$lower + 12.5}]
+set upper -50.0
+set lower [expr {$upper - 31.4}]
+set edge [expr {$lower + 14}]
 set inputs [dict create inp [list [expr {$edge + 1.0}] [expr {$edge + 1.6}]] \
                         inn [list [expr {$edge + 1.8}] [expr {$edge + 2.4}]]]
+set pair {}
 foreach {row y side pattern offset} [list upper $upper bottom {B A A B} 0.5 lower $lower top {A B B A} -0.5] {
-    set outp [list [expr {$y - 12.2}] [expr {$y - 4.4}]]
-    set tail [list [expr {$y - 3.6}] [expr {$y + 3.6}]]
-    set outn [list [expr {$y + 4.4}] [expr {$y + 12.2}]]
+    set outp [list [expr {$y - 13.7}] [expr {$y - 5.0}]]
+    set tail [list [expr {$y - 4.2}] [expr {$y + 4.2}]]
+    set outn [list [expr {$y + 5.0}] [expr {$y + 13.7}]]
     # dummies
     # A dummy finger at each row end, tied to tail, gives the end units the same neighbours.
     set columns {tail tail}
     set gates {tail}
     foreach unit $pattern {
-        for {set f 0} {$f < 28} {incr f} {
+        for {set f 0} {$f < 20} {incr f} {
             lappend gates [expr {$unit eq "A" ? "inp" : "inn"}]
             lappend columns [expr {$f % 2 ? "tail" : ($unit eq "A" ? "outn" : "outp")}]
         }
     }
     lappend gates tail
     lappend columns tail
-    mos pair_$row sky130_fd_pr__pfet_01v8_lvt 25 2 0 $y $side $columns $gates tail \
+    mos pair_$row sky130_fd_pr__pfet_01v8_lvt 28 2 0 $y $side $columns $gates tail \
         [dict create tail $tail outn $outn outp $outp] $inputs $offset
-    band outp -131.5 [reach outp right] {*}$outp
-    band tail [reach tail left] [reach tail right] {*}$tail
-    band outn [reach outn left] 131.5 {*}$outn
+    band outp -94.8 94.8 {*}$outp
+    band tail -94.8 94.8 {*}$tail
+    band outn -94.8 94.8 {*}$outn
+    dict set pair $row [dict create outp $outp tail $tail outn $outn]
 }
 
-# input bands
-band inp [reach inp left] 131.5 {*}[dict get $inputs inp]
-band inn -131.5 [reach inn right] {*}[dict get $inputs inn]
+# input bands, fed from risers at the centre
+band inp -94.8 94.8 {*}[dict get $inputs inp]
+band inn -94.8 94.8 {*}[dict get $inputs inn]
+line inp -0.9 [expr {[lindex [dict get $inputs inp] 0] - 0.1}] -1.0
+line inn 0.9 [expr {[lindex [dict get $inputs inn] 0] - 0.1}] -1.0
 
 # well fill
 # The rows' wells stop 1.2 um apart (nwell.2a wants 1.27); both are tail, so the channel is filled.
-set well [expr {57 * 2.29 + 0.835}]
+set well [expr {41 * 2.29 + 0.835}]
 rect nwell -$well [expr {$edge + 0.5}] $well [expr {$edge + 3.0}]
+
+# tail risers from M5's tail band to both rows
+foreach x {-50.0 -10.0 10.0 50.0} {
+    riser tail [expr {$x - 0.5}] [expr {[lindex [dict get $pair lower tail] 0] + 0.2}] \
+        [expr {$x + 0.5}] [expr {[lindex [dict get $source tail] 1] - 0.2}]
+}
 
 
 # loads
-# M3 (A, outn) and M4 (B, outp) in units of two 24/20 um fingers around a shared drain; rows
-# A B A B A and B A B A B put both on one centroid, with a dummy on vss at each row end.
-set upper -89.9
-set lower -116.4
-set edge [expr {$lower + 12}]
+# M3 (A, outn) and M4 (B, outp) in units of two 28/20 um fingers around a shared drain; rows
+# B A A B over A B B A put both on one centroid, with a dummy on vss at each row end.
+set lupper -112.4
+set llower [expr {$lupper - 30.5}]
+set edge [expr {$llower + 14}]
 set vbn [list [expr {$edge + 0.95}] [expr {$edge + 1.55}]]
-foreach {row y side pattern} [list upper $upper bottom {B A B A B} lower $lower top {A B A B A}] {
-    set outp [list [expr {$y - 11.7}] [expr {$y - 4.3}]]
-    set vss  [list [expr {$y - 3.5}] [expr {$y + 3.5}]]
-    set outn [list [expr {$y + 4.3}] [expr {$y + 11.7}]]
+set loads {}
+foreach {row y side pattern} [list upper $lupper bottom {B A A B} lower $llower top {A B B A}] {
+    set outp [list [expr {$y - 13.7}] [expr {$y - 5.0}]]
+    set vss  [list [expr {$y - 4.2}] [expr {$y + 4.2}]]
+    set outn [list [expr {$y + 5.0}] [expr {$y + 13.7}]]
     set columns {vss}
     set gates {vss}
     foreach unit $pattern {
@@ -246,123 +371,140 @@ foreach {row y side pattern} [list upper $upper bottom {B A B A B} lower $lower 
     }
     lappend columns vss vss
     lappend gates vss
-    mos load_$row sky130_fd_pr__nfet_01v8 24 20 0 $y $side $columns $gates vss \
+    mos load_$row sky130_fd_pr__nfet_01v8 28 20 0 $y $side $columns $gates vss \
         [dict create vss $vss outn $outn outp $outp] [dict create vbn $vbn]
-    band outp -122.5 [reach outp right] {*}$outp
-    band vss [reach vss left] [reach vss right] {*}$vss
-    band outn [reach outn left] 122.5 {*}$outn
+    band outp -102.0 102.0 {*}$outp
+    band vss -104.2 104.2 {*}$vss
+    band outn -102.0 102.0 {*}$outn
+    foreach x {-104 104} { ring_tie $x {*}$vss }
+    dict set loads $row [dict create outp $outp vss $vss outn $outn]
 }
-
-# vbn band
-band vbn [reach vbn left] [reach vbn right] {*}$vbn
-
-# Miller capacitors
-# Both sit over the loads, where metal3 is free, mirrored about the centre line. Their bottom
-# plates take vbn from the band between the rows; their risers cross both rows' output bands.
-mim ccn 30 -60 [expr {$edge + 1.25}] outn -77.6 [expr {$lower - 11.8}] [expr {$upper + 11.8}]
-mim ccp 30 60 [expr {$edge + 1.25}] outp 77.6 [expr {$lower - 11.8}] [expr {$upper + 11.8}]
-riser vbn -43.4 [expr {[lindex $vbn 0] - 0.2}] -41.0 [expr {[lindex $vbn 1] + 0.2}]
-riser vbn 41.0 [expr {[lindex $vbn 0] - 0.2}] 44.9 [expr {[lindex $vbn 1] + 0.2}]
+band vbn -102.0 102.0 {*}$vbn
 
 
-# common-mode loop
-# The resistor array's ends and the devices beside it all meet in one channel of bands below.
-set array_y -146
-set channel_y [expr {$array_y - 15.1}]
+# MIM band
+# CCN and CCP (outputs to vbn), CSN and CSP (outputs to vcm_sense) and CR1 and CR2 (vcm_ref to
+# vss), each right-hand one the left-hand one turned sideways. The Miller capacitors' bottom
+# plates meet in one vbn riser on the centre line.
+set mim_top -159.2
+set mim_vss [list [expr {$mim_top - 21.0}] [expr {$mim_top - 20.4}]]
+band vss -104.2 104.2 {*}$mim_vss
+foreach x {-104 104} { ring_tie $x {*}$mim_vss }
+set mim_y [expr {$mim_top - 15.0}]
+mim ccn 30 30 -17.5 $mim_y outn vbn $mim_top [expr {$mim_top - 30}]
+mim ccp 30 30 17.5 $mim_y outp vbn $mim_top [expr {$mim_top - 30}] 1
+mim cr1 30 27 -55.5 [expr {$mim_top - 13.5}] vcm_ref vss [expr {$mim_top - 27}] [expr {$mim_top - 0.1}]
+mim cr2 30 27 55.5 [expr {$mim_top - 13.5}] vcm_ref vss [expr {$mim_top - 27}] [expr {$mim_top - 0.1}] 1
+mim csn 10 10 -83.5 [expr {$mim_top - 5.0}] outn vcm_sense [expr {$mim_top - 10}] [expr {$mim_top - 0.1}]
+mim csp 10 10 83.5 [expr {$mim_top - 5.0}] outp vcm_sense [expr {$mim_top - 10}] [expr {$mim_top - 0.1}] 1
+
+
+# loop band
+# Two resistor arrays of 25 um segments: 320 Ohm/sq poly (from the left: dummy, RG6 (4), RG7 (4),
+# RSN (20), divider RD (36), RSP (20), dummy) and 2 kOhm/sq poly (dummy, filter RR (52), dummy).
+# The error amplifier and the switches sit on their left; all meet in a channel of bands below.
+set array_y -205.3
+resistors res sky130_fd_pr__res_high_po_0p35 25 19.5 $array_y 86
+resistors filt sky130_fd_pr__res_xhigh_po_0p35 25 80.5 $array_y 54
+set channel_top [expr {[segment_end res bottom] - 0.8}]
 set channel {}
-foreach net {s6 s7 etail emir vcm_sense vcm_ref outn outp vbn vdda vss} {
-    set i [expr {[llength $channel] / 2}]
-    lappend channel $net [list [expr {$channel_y - 0.6 - $i}] [expr {$channel_y - $i}]]
+set level 0
+foreach nets {vtap vcm_ref vcm_sense {outn outp} dtop etail s6 s7 vbn emir vdda vss} {
+    set y1 [expr {$channel_top - 0.5 - $level * 0.8}]
+    foreach net $nets { dict set channel $net [list $y1 [expr {$y1 + 0.5}]] }
+    incr level
 }
+
+# arrays
+foreach {first count} {1 4 5 4 9 20 29 36 65 20} { chain res $first $count }
+foreach {i net} {1 s6 4 etail 5 etail 8 s7 9 outn 28 vcm_sense 29 dtop 64 vss 65 vcm_sense 84 outp} {
+    tap res $i bottom [dict get $channel $net]
+}
+# vtap leaves the bottom link after 26 of the divider's 36 segments, 13 of its 18 units
+drop [expr {([segment res 54] + [segment res 55]) / 2.0}] [segment_end res bottom] [dict get $channel vtap] 0.15
+chain filt 1 52
+tap filt 1 bottom [dict get $channel vtap]
+tap filt 52 bottom [dict get $channel vcm_ref]
+dummy_segment res 0 bottom [dict get $channel vss]
+dummy_segment res 85 bottom [dict get $channel vss]
+dummy_segment filt 0 bottom [dict get $channel vss]
+dummy_segment filt 53 bottom [dict get $channel vss]
+
+# error amplifier and switches
+# From the left: MVS, MVN, MBY; M9 and M10 as A A B B with a dummy at each end; M8 and MDS;
+# M6 and M7 as A B B A in one n-well on etail, a dummy finger on s6 at each end.
+set a_y [expr {$channel_top + 2.9}]
+set a_gate [dict create \
+    vbp       [list [expr {$a_y + 3.2}] [expr {$a_y + 3.7}]] \
+    vcm_sense [list [expr {$a_y + 4.0}] [expr {$a_y + 4.5}]] \
+    vcm_ref   [list [expr {$a_y + 4.8}] [expr {$a_y + 5.3}]] \
+    enb       [list [expr {$a_y + 5.6}] [expr {$a_y + 6.1}]] \
+    bypass    [list [expr {$a_y + 6.4}] [expr {$a_y + 6.9}]] \
+    emir      [list [expr {$a_y + 7.2}] [expr {$a_y + 7.7}]]]
+mos mvs sky130_fd_pr__nfet_01v8 0.42 0.5 -100.6 $a_y top {vcm_sense vss} {enb} vss $channel $a_gate
+mos mvn sky130_fd_pr__nfet_01v8 1 0.5 -97.6 $a_y top {vbn vss} {enb} vss $channel $a_gate
+mos mby sky130_fd_pr__nfet_01v8 1 0.15 -94.6 $a_y top {vtap vcm_ref} {bypass} vss $channel $a_gate
+mos m9_m10 sky130_fd_pr__nfet_01v8 1 4 -78.2 $a_y top \
+    {vss vss emir vss vbn vss vss} {vss emir emir emir emir vss} vss $channel $a_gate
+set m8 [mos m8 sky130_fd_pr__pfet_01v8 4 1 -61.0 $a_y top {etail vdda etail} {vbp vbp} vdda $channel $a_gate]
+set mds [mos mds sky130_fd_pr__pfet_01v8 2 0.5 -56.6 $a_y top {vdda dtop} {enb} vdda $channel $a_gate]
+# one n-well under M8 and MDS, both on vdda
+rect nwell [lindex $m8 0] [lindex $mds 1] [lindex $mds 2] [lindex $m8 3]
+set m6a [mos m6a sky130_fd_pr__pfet_01v8_lvt 2 4 -46.0 $a_y top {s6 s6 emir} {s6 vcm_sense} etail $channel $a_gate]
+mos m7 sky130_fd_pr__pfet_01v8_lvt 2 4 -34.3 $a_y top {vbn s7 vbn} {vcm_ref vcm_ref} etail $channel $a_gate
+set m6b [mos m6b sky130_fd_pr__pfet_01v8_lvt 2 4 -22.6 $a_y top {emir s6 s6} {vcm_sense s6} etail $channel $a_gate]
+rect nwell [lindex $m6a 0] [lindex $m6a 1] [lindex $m6b 2] [lindex $m6b 3]
+
+foreach net {vbp vcm_sense vcm_ref enb bypass emir} { band $net $left -20.0 {*}[dict get $a_gate $net] }
+
+# CR3, 30 x 16 um over the field above the error amplifier, under CR1's vcm_ref riser
+set cr3_y [expr {[lindex [dict get $a_gate emir] 1] + 10.2}]
+mim cr3 30 16 -55.5 $cr3_y vcm_ref vss [expr {$cr3_y - 7.9}] [expr {$cr3_y + 7.9}]
+set cr3_vss [list [expr {$cr3_y - 0.3}] [expr {$cr3_y + 0.3}]]
+band vss -104.2 -36.2 {*}$cr3_vss
+ring_tie -104 {*}$cr3_vss
+line emir -51.5 [expr {[lindex [dict get $channel emir] 0] - 0.1}] [expr {[lindex [dict get $a_gate emir] 1] + 0.1}]
 
 # channel bands
-dict for {net extent} {s6 {-71.6 -33.9} s7 {-60 35} etail {-77 32.5} emir {-62.5 74} \
-                       vcm_sense {-97 97} vcm_ref {-39.5 108.6} outn {-140.2 -30.6} outp {30.6 140.2}} {
+dict for {net extent} {vtap {-95.5 60.0} vcm_ref {-95.5 101.9} vcm_sense {-101.2 76.2} outn {-90.6 -8.0} \
+                       outp {33.6 90.6} dtop {-57.2 8.6} etail {-62.6 -11.3} s6 {-50.6 -14.6} s7 {-35.0 -8.8} \
+                       vbn {-98.2 1.2} emir {-83.0 -21.0} vdda {-103.2 -55.2}} {
     band $net {*}$extent {*}[dict get $channel $net]
 }
-foreach net {vbn vdda vss} {
-    band $net [reach $net left] [reach $net right] {*}[dict get $channel $net]
+band vss -104.2 104.2 {*}[dict get $channel vss]
+foreach x {-104 104} { ring_tie $x {*}[dict get $channel vss] }
+
+
+# long risers
+# outn and outp leave the pair at x = -/+34.14 and -/+90.14, down past the loads to the MIM
+# band (CCN/CCP and CSN/CSP risers) and the channel; the centre vbn riser joins the load gates,
+# both Miller bottom plates and the channel; vcm_ref and vcm_sense drop from the MIM band.
+set out_top [expr {[lindex [dict get $pair upper outn] 1] - 0.2}]
+set ch_out [expr {[lindex [dict get $channel outn] 0] - 0.1}]
+foreach x {-90.14 -34.14} { line outn $x $ch_out $out_top }
+foreach x {34.14 90.14} { line outp $x $ch_out $out_top }
+riser vbn -1.0 [expr {[lindex [dict get $channel vbn] 0] - 0.1}] 1.0 [expr {[lindex $vbn 1] + 0.1}]
+foreach x {-72.14 72.14} { line vcm_ref $x [expr {[lindex [dict get $channel vcm_ref] 0] - 0.1}] [expr {$mim_top + 1.5}] }
+foreach x {-75.7 75.7} {
+    riser vcm_sense [expr {$x - 1.2}] [expr {[lindex [dict get $channel vcm_sense] 0] - 0.1}] [expr {$x + 1.2}] [expr {$mim_top - 9.9}]
 }
 
-# resistors
-# 25 um segments, from the left: dummy, RG6 (4), RSN (20), divider RD (36), RSP (20), RG7 (4),
-# dummy. RSN and RSP mirror each other about the centre line.
-resistors res 25 0 $array_y 86
-foreach {first count} {1 4 5 20 25 36 61 20 81 4} { chain $first $count }
-foreach {i net} {1 s6 4 etail 5 outn 24 vcm_sense 25 vdda 60 vss 61 vcm_sense 80 outp 81 etail 84 s7} {
-    tap $i bottom [dict get $channel $net]
-}
-
-# divider tap
-# vcm_ref leaves the bottom link after 26 of the divider's 36 segments, 13 of its 18 units.
-drop [expr {([segment 50] + [segment 51]) / 2.0}] [segment_end bottom] [dict get $channel vcm_ref] 0.15
-
-# resistor dummies
-# Both ends go to vss, so the end segments carry no current and LVS drops them.
-foreach i {0 85} {
-    tap $i bottom [dict get $channel vss]
-    set x [segment $i]
-    set outside [expr {$i ? $x + 0.55 : $x - 0.55}]
-    foreach side {top bottom} {
-        set end [segment_end $side]
-        rect metal1 [expr {$x + ($i ? -0.15 : 0.15)}] [expr {$end - 0.3}] [expr {$outside + ($i ? 0.15 : -0.15)}] [expr {$end + 0.3}]
-    }
-    rect metal1 [expr {$outside - 0.15}] [expr {[segment_end bottom] - 0.3}] \
-        [expr {$outside + 0.15}] [expr {[segment_end top] + 0.3}]
-}
-
-# error amplifier
-# M6 and M7 read A B B A in three n-wells, as each well sits on its own source; a dummy finger on
-# s6 closes each M6 well. M9 and M10 read A B B A in two-finger units with a dummy at each end,
-# and M9's gate meets its drain at both of its drain columns.
-set y [expr {$channel_y + 1.5}]
-set gate_bands [dict create \
-    vbp       [list [expr {$channel_y + 7.2}] [expr {$channel_y + 7.8}]] \
-    vcm_sense [list [expr {$channel_y + 8.2}] [expr {$channel_y + 8.8}]] \
-    vcm_ref   [list [expr {$channel_y + 9.2}] [expr {$channel_y + 9.8}]]]
-mos m8 sky130_fd_pr__pfet_01v8 4 1 -75.175 [expr {$y + 2}] top {etail vdda etail} {vbp vbp} vdda $channel $gate_bands
-mos m6a sky130_fd_pr__pfet_01v8_lvt 2 4 -66.425 [expr {$y + 1}] top {s6 s6 emir} {s6 vcm_sense} s6 $channel $gate_bands
-mos m7 sky130_fd_pr__pfet_01v8_lvt 2 4 -54.775 [expr {$y + 1}] top {vbn s7 vbn} {vcm_ref vcm_ref} s7 $channel $gate_bands
-mos m6b sky130_fd_pr__pfet_01v8_lvt 2 4 -43.125 [expr {$y + 1}] top {emir s6 s6} {vcm_sense s6} s6 $channel $gate_bands
-mos m9_m10 sky130_fd_pr__nfet_01v8 0.5 4 60.3 [expr {$y + 0.25}] top \
-    {vss vss emir vss vbn vss vbn vss emir vss vss} {vss emir emir emir emir emir emir emir emir vss} vss \
-    $channel $gate_bands
-
-# gate bands
-band vbp [reach vbp left] -74 {*}[dict get $gate_bands vbp]
-band vcm_sense -65 -37 {*}[dict get $gate_bands vcm_sense]
-band vcm_ref -57.5 -38.5 {*}[dict get $gate_bands vcm_ref]
-foreach {net x} {vcm_sense -37.5 vcm_ref -39.0} {
-    riser $net [expr {$x - 0.3}] [expr {[lindex [dict get $channel $net] 0] - 0.1}] \
-        [expr {$x + 0.3}] [expr {[lindex [dict get $gate_bands $net] 1] + 0.1}]
-}
-
-# sense and reference capacitors
-# CSN and CSP mirror each other by their capm, and each bottom plate drops a tab to vcm_sense.
-mim csn 10 -95 $array_y outn -102.5 [lindex [dict get $channel outn] 0]
-mim csp 10 95 $array_y outp 102.5 [lindex [dict get $channel outp] 0]
-foreach x {-96 94} {
-    riser vcm_sense $x [expr {[lindex [dict get $channel vcm_sense] 0] - 0.1}] [expr {$x + 2}] [expr {$array_y - 5.1}]
-}
-mim cref 20 120 [expr {$array_y - 3}] vcm_ref 108.06 [lindex [dict get $channel vcm_ref] 0]
-riser vss 119 [expr {[lindex [dict get $channel vss] 0] - 0.1}] 121 [expr {$array_y - 13.1}]
+# edge risers: vdda, vbp, enb and bypass from the tail band down to the loop band
+set edge_bottom [expr {[lindex [dict get $channel vdda] 0] - 0.1}]
+line vdda -102.7 $edge_bottom [expr {[lindex [dict get $source vdda] 1] - 0.2}]
+line vbp -101.8 [expr {[lindex [dict get $a_gate vbp] 0] - 0.1}] [expr {[lindex [dict get $source vbp] 1] + 0.1}]
+line enb -100.9 [expr {[lindex [dict get $a_gate enb] 0] - 0.1}] [expr {[lindex [dict get $p_gate enb] 1] + 0.1}]
+line bypass -100.0 [expr {[lindex [dict get $a_gate bypass] 0] - 0.1}] [expr {[lindex [dict get $logic bypass] 1] + 0.1}]
 
 
-# trunks
-dict for {net x} $trunks {
-    foreach trunk_x [expr {$net in {tail vbn vdda vss} ? [list -$x $x] : [list $x]}] {
-        # span of its bands
-        set low {}
-        set high {}
-        foreach b $bands {
-            lassign $b name x1 y1 x2 y2
-            if {$name ne $net || $x1 > $trunk_x - 0.5 || $x2 < $trunk_x + 0.5} continue
-            if {$low eq {} || $y1 < $low} { set low $y1 }
-            if {$high eq {} || $y2 > $high} { set high $y2 }
-        }
-        riser $net [expr {$trunk_x - 0.5}] $low [expr {$trunk_x + 0.5}] $high
-    }
-}
+# vss ring
+set ring_top -0.6
+set ring_bottom [expr {[lindex [dict get $channel vss] 0] - 0.5}]
+ring_side -104.6 [expr {$ring_bottom - 1.3}] 104.6 $ring_bottom 0
+ring_side -104.6 [expr {$ring_top - 1.3}] 104.6 $ring_top 0
+ring_side -104.6 [expr {$ring_bottom - 1.3}] -103.3 $ring_top 1
+ring_side 103.3 [expr {$ring_bottom - 1.3}] 104.6 $ring_top 1
+
 
 # via2
 foreach r $risers {
@@ -379,11 +521,15 @@ foreach r $risers {
 }
 
 # ports
-foreach {name layer x y} [list vdda metal3 -145.5 -2.5 vss metal3 -147.5 -110 \
-        inp metal3 -137.5 [expr {[lindex [dict get $inputs inp] 0] + 0.3}] \
-        inn metal3 137.5 [expr {[lindex [dict get $inputs inn] 0] + 0.3}] \
-        outn metal3 -139.5 -60 outp metal3 139.5 -60 \
-        iref metal2 118 [expr {[lindex [dict get $source iref] 0] + 0.3}]] {
+foreach {name layer x y} [list \
+        vdda metal2 -103.0 [expr {$source_y - 2.5}] \
+        vss metal2 0.0 [expr {[lindex [dict get $channel vss] 0] + 0.25}] \
+        inp metal3 -0.9 -1.4 \
+        inn metal3 0.9 -1.4 \
+        outn metal3 -34.14 [expr {$ch_out + 0.4}] \
+        outp metal3 34.14 [expr {$ch_out + 0.4}] \
+        iref metal2 -103.0 [expr {[lindex [dict get $logic iref] 0] + 0.25}] \
+        en metal2 -103.0 [expr {[lindex [dict get $p_gate en] 0] + 0.3}]] {
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     label $name c $layer
 }

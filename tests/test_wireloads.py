@@ -14,9 +14,10 @@ NETS = ["vbn", "vbp", "outp", "outn"]
 
 class Totals(unittest.TestCase):
     def test_sums_by_hand(self):
-        # vbn 40 + 2 (coupling to outp), vbp 15, outp 30 + 2, outn 31.5; the other cell's 1 pF and the MIM are not counted
+        # vbn 40 + 2 + 0.5 (to outp) + 2.1 (to outn), vbp 15, outp 30 + 2 + 0.5, outn 31.5 + 2.1;
+        # the other cell's 1 pF and the MIM are not counted
         sums = wireloads.totals(CASE.read_text(), "fg_core", NETS)
-        expected = {"vbn": 42e-15, "vbp": 15e-15, "outp": 32e-15, "outn": 31.5e-15}
+        expected = {"vbn": 44.6e-15, "vbp": 15e-15, "outp": 32.5e-15, "outn": 33.6e-15}
         for net, value in expected.items():
             self.assertAlmostEqual(sums[net] / value, 1.0, places=9, msg=net)
 
@@ -51,14 +52,55 @@ class Totals(unittest.TestCase):
             self.assertEqual(wireloads.main([str(CASE), str(out)]), 0)
             text = out.read_text()
         self.assertIn(".subckt fg_core_wires vss vbn vbp outp outn", text)
-        self.assertIn("cwire_vbn vbn vss 42.000f", text)
-        self.assertIn("cwire_outn outn vss 31.500f", text)
+        self.assertIn("cwire_vbn vbn vss 44.600f", text)
+        self.assertIn("cwire_outn outn vss 33.600f", text)
 
     def test_unreadable_input_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.assertEqual(wireloads.main([str(pathlib.Path(folder) / "none.spice"),
                                              str(pathlib.Path(folder) / "out.spice")]), 1)
 
+
+
+class Coupling(unittest.TestCase):
+    def test_pair_by_hand(self):
+        # outp to vbn: C1 2f and C7 0.5f, written in both orders; outn to vbn: C6 2.1f
+        text = CASE.read_text()
+        for first, second in (("outp", "vbn"), ("vbn", "outp")):
+            self.assertAlmostEqual(wireloads.coupling(text, "fg_core", first, second) / 2.5e-15, 1.0, places=9)
+        self.assertAlmostEqual(wireloads.coupling(text, "fg_core", "outn", "vbn") / 2.1e-15, 1.0, places=9)
+
+    def test_imbalance_in_both_orders(self):
+        self.assertAlmostEqual(wireloads.imbalance(2.5e-15, 2.1e-15), 0.4 / 2.1, places=12)
+        self.assertAlmostEqual(wireloads.imbalance(2.1e-15, 2.5e-15), 0.4 / 2.1, places=12)
+        self.assertEqual(wireloads.imbalance(1e-15, 1e-15), 0.0)
+
+    def test_missing_coupling_fails(self):
+        with self.assertRaises(wireloads.WireLoadError):
+            wireloads.coupling(CASE.read_text(), "fg_core", "outp", "outn")
+
+    def test_missing_cell_or_garbled_value_fails(self):
+        with self.assertRaises(wireloads.WireLoadError):
+            wireloads.coupling(CASE.read_text(), "fg_amp", "outp", "vbn")
+        with self.assertRaises(wireloads.WireLoadError):
+            wireloads.coupling(".subckt cell a b\nC1 a b 3x5f\n.ends\n", "cell", "a", "b")
+
+    def test_imbalance_of_nothing_fails(self):
+        with self.assertRaises(wireloads.WireLoadError):
+            wireloads.imbalance(0.0, 1e-15)
+
+
+class DrawnCore(unittest.TestCase):
+    """The drawn core's outputs couple alike to vbn, the Miller capacitors' common plate."""
+
+    def test_outputs_couple_alike_to_vbn(self):
+        extracted = ROOT / "build" / "extracted" / "fg_core.spice"
+        self.assertTrue(extracted.is_file(), f"{extracted} is missing; make netlist extracts it")
+        text = extracted.read_text()
+        outp = wireloads.coupling(text, "fg_core", "outp", "vbn")
+        outn = wireloads.coupling(text, "fg_core", "outn", "vbn")
+        self.assertLessEqual(wireloads.imbalance(outp, outn), 0.01,
+                             f"outp to vbn {outp * 1e15:.2f} fF, outn to vbn {outn * 1e15:.2f} fF")
 
 if __name__ == "__main__":
     unittest.main()

@@ -33,15 +33,14 @@ def cards(text):
         raise WireLoadError(str(error)) from None
 
 
-def totals(text, cell, nets):
-    """Total capacitance on each net from the plain C elements of .subckt cell.
+def capacitors(text, cell):
+    """The plain C elements of .subckt cell, as (first net, second net, farads).
 
-    A capacitor between two of the nets counts on both. Devices (X lines, such as MIM
-    capacitors) are not wire loads and are left out.
+    Devices (X lines, such as MIM capacitors) are not wire loads and are left out.
     """
     inside = False
     found_cell = False
-    sums = {net: 0.0 for net in nets}
+    found = []
     for card in cards(text):
         words = card.split()
         keyword = words[0].lower()
@@ -59,15 +58,42 @@ def totals(text, cell, nets):
         value = spice_number(words[3])
         if value < 0:
             raise WireLoadError(f"negative capacitance: {card}")
-        for net in set(words[1:3]):
-            if net in sums:
-                sums[net] += value
+        found.append((words[1], words[2], value))
     if not found_cell:
         raise WireLoadError(f"no .subckt {cell}")
+    return found
+
+
+def totals(text, cell, nets):
+    """Total capacitance on each net from the plain C elements of .subckt cell.
+
+    A capacitor between two of the nets counts on both.
+    """
+    sums = {net: 0.0 for net in nets}
+    for first, second, value in capacitors(text, cell):
+        for net in {first, second}:
+            if net in sums:
+                sums[net] += value
     bare = [net for net, value in sums.items() if value <= 0]
     if bare:
         raise WireLoadError(f"no extracted capacitance on {', '.join(bare)}")
     return sums
+
+
+def coupling(text, cell, first, second):
+    """Capacitance between two nets from the plain C elements of .subckt cell, in either order."""
+    pair = sorted([first, second])
+    total = sum(value for a, b, value in capacitors(text, cell) if sorted([a, b]) == pair)
+    if total <= 0:
+        raise WireLoadError(f"no extracted capacitance between {first} and {second}")
+    return total
+
+
+def imbalance(first, second):
+    """Difference of two capacitances as a fraction of the smaller one."""
+    if first <= 0 or second <= 0:
+        raise WireLoadError("imbalance of a capacitance that is not positive")
+    return abs(first - second) / min(first, second)
 
 
 def subcircuit(name, ground, sums, source):
