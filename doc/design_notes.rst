@@ -245,7 +245,7 @@ The offset comes from Pelgrom coefficients fitted on 100 diode-connected copies 
 
 A switch fault that the model follows
 -------------------------------------
-The planted switch fault (bridge switches at W = 6 um) must move the model's figures. We ran ``signoff sim signoff/preamp.toml model --corner tt`` and ``--corner ss_hot`` on this tree and again in a copy with tests/cases/fault_switch_width.patch applied and ``make build/netlist/fg_inswitch.spice`` rerun. The model's terms are printed in each run's command.log. The switches' term rises from 0.82 to 2.87 nV/rtHz at tt and from 1.38 to 5.12 at ss_hot, and the model still matches the transistors, so the model row passes and the noise row fails, as it should.
+The planted switch fault (bridge switches at W = 6 um) must move the model's figures. We ran ``signoff sim signoff/preamp.toml model --corner tt`` and ``--corner ss_hot`` on the tree before the core was redrawn for power-down and the reference filter, and again in a copy with tests/cases/fault_switch_width.patch applied and ``make build/netlist/fg_inswitch.spice`` rerun. The model's terms are printed in each run's command.log. The switches' term rises from 0.82 to 2.87 nV/rtHz at tt and from 1.38 to 5.12 at ss_hot, and the model still matches the transistors, so the model row passes and the noise row fails, as it should.
 
 .. list-table::
    :header-rows: 1
@@ -284,3 +284,19 @@ The planted switch fault (bridge switches at W = 6 um) must move the model's fig
 The model's own deck lost hsa mode
 ----------------------------------
 The model bench runs ngspice itself, and its first deck wrote a .spiceinit with only ``set num_threads=1``. That file replaced the one that signoff and tools/sim.py provide, so ngspice ran without ``ngbehavior=hsa``. The design's figures moved by less than 0.1%, but with the switch fault the 1 um fingers picked an nfet_01v8 bin whose u0 came out negative at temperature, and the model check aborted the operating point. With hsa the same deck passes the model check. The model's .spiceinit now has the same lines as the other runs (hsa, ng_nomodcheck, one thread), and ngspice is pointed at it through SPICE_USERINIT_DIR.
+
+Power-down, the reference filter and the redrawn core
+-----------------------------------------------------
+Failures met while adding the en input, the vcm_ref filter and its start-up bypass, and while redrawing fg_core.
+
+*xschem stopped with exit code 10.* The first filter had a net label on every joint of its nine resistors, and two labels of different names landed on one point. xschem wrote no netlist. The resistors now join pin to pin, with labels only on the two ends.
+
+*Wake-up read 23 us at tt, with the common mode ringing.* With the transient's largest step at 0.5 us, the trapezoidal integration rang on vcm by about 12 mV at an aliased 1 MHz, and the 10 mV window was crossed late. At 0.05 us the ringing is gone and the same circuit reads 15.1 us. benches/wakeup.sp runs with a 0.05 us step.
+
+*The filter as first sized would not fit.* 4.5 MOhm of the 320 Ohm/sq poly is 180 segments of 25 um, and the 6.5 pF MIM is 57 um a side, which the kit's generator clamps to 30 um (and which the kit's capm.6 forbids). The filter is now 9.6 MOhm of the 2 kOhm/sq poly (52 segments of 25 um) and two 30 x 27 um MIMs, 3.3 pF: 31 us at tt, in about a third of the area. A third MIM of 30 x 16 um, on field left free above the error amplifier, was added when the worst PSRR sample of the extracted core read 85.9 dB; with 4.3 pF it reads 89.6 dB.
+
+*Latch-up rules on the redrawn rows.* The first redraw put the loads in 30 um fingers and the pair in 35 um fingers, to narrow the rows. Magic's deck then found diffusion more than 15 um from the rows' tap rings (LU.2 on the loads, LU.3 on the pair). No finger is now wider than 28 um: the loads are 224/20 um (8 fingers of 28 um) and the pair 4 x 560/2 um a side (20 fingers of 28 um). The pair's gate area falls from 5600 to 4480 um2 a side; the worst noise moves from 5.59 to 5.82 nV/rtHz (ff_hot) and the lowest gain from 36.85 to 35.96 dB (ss_hot), both extracted.
+
+*CR1 and CR2 floating.* After the MIM band moved up, the vss band under it stayed at a fixed height and no longer crossed the two capacitors' bottom-plate stubs; lvs reported two unmatched bottom plates and a short vcm_ref. The band now sits at a fixed depth below the MIM band's top edge.
+
+*Start-up at 165 us at ss_cold.* With en high from power-up, the start-up timer ran during the 10 us supply ramp. Its bypass switch MBY is an NMOS that needs about 1.2 V of vdda at ss_cold to conduct, and CT (0.52 pF) had already passed the inverter's threshold by then, so the bypass was never on once vtap had settled; vcm_ref then charged through 9.6 MOhm. CT is now 0.98 pF and the ramp's inverter has its threshold raised (MI3P 0.84/0.5, MI3N 0.42/2). Start-up at ss_cold reads 15.9 us with the core extracted (tools/sim.py benches/chain.sp --corner ss_cold with the extraction swapped in).

@@ -5,6 +5,8 @@ The plan was reviewed before circuit work by reading the specification and the p
 
 Cases 15 to 23 come from a review of the first circuit and of the plan for the drawn core, the model and the controller. 15 and 16 were found by typing the make targets as the specification writes them, 17 by reading the cmloop bench, 18 to 22 by a reviewer with no part in the plan (18 shown with the node renaming of an extracted run, 20 with small d_cosim decks in ngspice 45), and 23 by running ``make test`` on a fresh clone.
 
+Cases 24 to 37 come from a review of the whole built IP and of the plan for power-down, the reference filter and the offset servo. Cases 24, 25, 27, 28, 32, 33, 36 and 37 are fixed in the circuit and the redrawn core below; cases 26, 29, 30, 31, 34 and 35 belong to the offset servo and the test path, which are not built yet, and are not entered here.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -17,12 +19,12 @@ Cases 15 to 23 come from a review of the first circuit and of the plan for the d
    * - 1
      - tt, pair at 400/1 um and 80 uA: gm1 is 1.14 mS and the gain 33.1 to 33.5 dB, under 34 dB.
      - serious
-     - Pair of 4 x 1250/3 um a side (W/L near 1700), 280 uA tail: gm1 2.1 to 2.7 mS, gain 38.6 dB or more. Resized before drawing to 4 x 700/2 um and 360 uA: gm1 2.5 to 3.1 mS, gain 36.85 dB or more (extracted).
+     - Pair of 4 x 1250/3 um a side (W/L near 1700), 280 uA tail: gm1 2.1 to 2.7 mS, gain 38.6 dB or more. Resized before drawing to 4 x 700/2 um and 360 uA: gm1 2.5 to 3.1 mS, gain 36.85 dB or more (extracted). With the redrawn core (28 um fingers, cases 24 to 37): 4 x 560/2 um a side, gain 35.97 dB or more (extracted).
      - gain and function rows at every corner; ``make devices`` prints gm1_ms
    * - 2
      - Flicker missing from the noise budget: 400/1 um pair and 20/2 um loads give 18 to 28 nV/rtHz.
      - serious
-     - 15000 um2 of gate a side, loads 200/20 um (the model's longest L). Total 5.80 nV/rtHz at the worst corner. Resized before drawing to 5600 um2 a side, 240/20 um loads and 360 uA: 5.59 nV/rtHz at the worst corner (extracted).
+     - 15000 um2 of gate a side, loads 200/20 um (the model's longest L). Total 5.80 nV/rtHz at the worst corner. Resized before drawing to 5600 um2 a side, 240/20 um loads and 360 uA: 5.59 nV/rtHz at the worst corner (extracted). Redrawn with 4480 um2 a side and 224/20 um loads: 5.82 nV/rtHz at the worst corner (extracted).
      - noise row at every corner; ``make devices`` prints thermal and flicker shares of the pair and the loads
    * - 3
      - The long loads put tens of pF on vbn, and the pad moves the output pole.
@@ -32,12 +34,12 @@ Cases 15 to 23 come from a review of the first circuit and of the plan for the d
    * - 4
      - ss_cold: lvt Vsg near 0.77 V leaves the tail at the triode edge.
      - moderate
-     - Pair n-wells on the common source; M5 at Vdsat near 0.12 V. M5's Vsd minus Vdsat is 214 mV at ss_cold.
+     - Pair n-wells on the common source; M5 at Vdsat near 0.12 V. M5's Vsd minus Vdsat is 214 mV at ss_cold (203 mV with the redrawn core).
      - lowsupply_gain; ``make devices`` prints m5_headroom_mv, and tests/test_runs.py holds it above 50 mV at every corner
    * - 5
      - ss_cold: the ratiometric vcm_ref spends 50 mV of the 100 mV window.
      - moderate
-     - Error amplifier inputs of 16 um2; the high-gain loop leaves a few mV on top of the 50 mV. Worst sample -66.6 mV (extracted core).
+     - Error amplifier inputs of 16 um2; the high-gain loop leaves a few mV on top of the 50 mV. Worst sample -66.6 mV (extracted core); -72.5 mV with the redrawn core.
      - lowsupply_cm and offset rows
    * - 6
      - Controller: stale bits complete the key of a cut command.
@@ -129,3 +131,44 @@ Cases 15 to 23 come from a review of the first circuit and of the plan for the d
      - moderate
      - ``make test`` depends on ``make packages``, which installs requirements.txt where an import fails.
      - ``make packages`` in a fresh virtual environment without pytest
+   * - 24
+     - The Miller capacitors sat over the load rows and CF over a pair row's edge, against the kit's capm.10; signoff's drc passed, since neither of its decks has the rule.
+     - serious
+     - Core redrawn with every MIM over field, with only metal2 bands under them. tools/capm10.py counts capm.10's markers on the built GDS as the kit's KLayout deck writes the rule; pending row ``capm.10`` names it as the check that stands in.
+     - tests/test_capm10.py in ``make test``: 0 markers on build/layout/fg_core.gds; known answers on small GDS files made by the test (a MIM over diffusion gives markers, over field none)
+   * - 25
+     - PSRR 79.7 dB on the worst of 40 samples, set by the ratiometric vcm_ref path.
+     - moderate
+     - vcm_ref low-passed: 9.6 MOhm of 2 kOhm/sq poly and 4.3 pF of MIM, 3.9 kHz at tt. 89.6 dB on the worst of 40 samples, core extracted (the goal of 90 dB is not reached).
+     - psrr_filtered row (at least 85 dB, 40 samples) and the psrr stretch row in ``signoff run signoff/preamp.toml``
+   * - 27
+     - fg_core was 54,627 um2, 41 % of it without devices.
+     - moderate
+     - The loop's devices sit beside the resistor arrays, the enable logic, CT and RF in the tail band beside and under M5, and the trunks run as metal3 risers over the rows: 48,247 um2 (209.5 x 230.4 um) with the filter and the power-down switches in.
+     - core_area row (at most 54,627 um2) and a goal of 50,000 um2 in ``signoff run signoff/preamp_core.toml``
+   * - 28
+     - Load rows B A B A B / A B A B A with centroids 5.3 um apart, and translated Miller and sense capacitors: outp to vbn 260.45 fF against outn to vbn 253.93 fF.
+     - minor
+     - Loads as 4 units a side, B A A B over A B B A with a dummy at each row end; CCP, CSP and CR2 are CCN, CSN and CR1 turned sideways; outp and outn risers mirror each other. Extracted coupling to vbn: outp 192.9 fF, outn 192.4 fF.
+     - tests/test_wireloads.py reads build/extracted/fg_core.spice and holds the two within 1 %
+   * - 32
+     - The inp and inn bands were fed from one end.
+     - minor
+     - Each is fed by a metal3 riser on the centre line, from the top edge to the middle of its band.
+     - noise row (5.82 nV/rtHz worst, extracted)
+   * - 33
+     - With vbp tied to vdda, the bench's 10 uA reference kept drawing through the gate filter, so standby read 10 uA.
+     - serious
+     - en input: a transmission gate opens the iref pin, MPU pulls vbp to vdda, MVN and MVS pull vbn and vcm_sense to vss, MDS cuts the divider from vdda; the bench fixture gates its reference with en. Standby at most 77 nA (ff_hot), 0.77 nA at tt.
+     - standby row at every corner; every locked row is measured with en high
+   * - 36
+     - A 50,000 um2 core could not hold the filter: its MIM over field alone is 4,900 um2.
+     - moderate
+     - The filter takes 2 kOhm/sq poly, so its MIM is 4.3 pF (2,100 um2) for the same pole, and the loads and pair rows, narrowed to 28 um fingers, set the core's width. 48,247 um2.
+     - core_area row and the area goal in ``signoff run signoff/preamp_core.toml``
+   * - 37
+     - The trial filter (1000 um, 9.8 pF) gave a 14.8 kHz pole extracted, and a divider kept alive in power-down drew 2.8 uA at ff while its capacitor still started empty.
+     - moderate
+     - Pole at 3.9 kHz at tt, 5.2 kHz at ff_cold (an .ac run of the filter alone); the divider is off in power-down; a start-up timer shorts the filter resistor for 14 to 29 us after en rises, also at power-up. Start-up at most 15.7 us (ss_cold), wake-up at most 25.0 us (tt).
+     - psrr_filtered, startup and wakeup rows at every corner
+

@@ -1,6 +1,6 @@
 # first-gauge
 
-first-gauge is a low-noise preamplifier for the 2 kOhm piezoresistive Wheatstone bridge of a two-axis MEMS compass, on SKY130. It is a single-stage, open-loop, fully differential PMOS pair (pfet_01v8_lvt) on long nfet_01v8 loads, with a continuous-time common-mode loop that holds the outputs at vdda x 5/18 (0.5 V at 1.8 V). The pair is sized so that its own thermal noise, and not a second stage, sets the noise, as in Low noise CMOS amplifier for a piezoresistive magnetic field sensor, Section III. Input switches and an output mux give production test access through one test-input pad and one test-output pad.
+first-gauge is a low-noise preamplifier for the 2 kOhm piezoresistive Wheatstone bridge of a two-axis MEMS compass, on SKY130. It is a single-stage, open-loop, fully differential PMOS pair (pfet_01v8_lvt) on long nfet_01v8 loads, with a continuous-time common-mode loop that holds the outputs at vdda x 5/18 (0.5 V at 1.8 V). The pair is sized so that its own thermal noise, and not a second stage, sets the noise, as in Low noise CMOS amplifier for a piezoresistive magnetic field sensor, Section III. Input switches and an output mux give production test access through one test-input pad and one test-output pad. An en input powers the core down to under 0.1 uA at tt.
 
 The whole chain exists as transistors. The core (input pair, common-mode loop and bias) is drawn in Magic, and every row of the whole chain is judged at every corner with the core extracted and the switches and mux as schematics. The test controller fg_testctl is synthesisable SystemVerilog, routed by the stock OpenROAD flow, and runs inside the whole-circuit benches through ngspice's d_cosim with Icarus. A Python model of gain, offset and noise is fitted from block runs at each corner.
 
@@ -8,11 +8,13 @@ The whole chain exists as transistors. The core (input pair, common-mode loop an
 
 ```
              +------------- fg_inswitch ----------------+      +---------------- fg_core ------------------+
-bridge_p ----| S_bp ---+                                |      | fg_bias: 10 uA iref -> vbp (PMOS diode)    |
+bridge_p ----| S_bp ---+                                |      | fg_bias: 10 uA iref -> vbp (PMOS diode),   |
+             |                                          |  en->| enable logic, iref switch, start-up timer  |
 test_in  ----| S_dp ---+--> inp ------------------------|----->| fg_amp : M1/M2 lvt pair, M5 tail 360 uA    |--> outp --+-- 2 pF
              | S_sp, S_sn: inp, inn to vtref (short)    |      |          M3/M4 loads, Miller caps to vbn   |--> outn --+-- 2 pF
 bridge_n ----| S_bn ---+--> inn ------------------------|----->| fg_cmfb: Rs//Cs sense, vcm_ref divider,    |           |
-             | S_tn: vtref to inn (drive)               |      |          error amplifier -> vbn            |           |
+             | S_tn: vtref to inn (drive)               |      |          vcm_ref RC filter, bypassed at    |           |
+             |                                          |      |          start-up; error amplifier -> vbn  |           |
              | vtref: midpoint of bridge_p and bridge_n |      +--------------------------------------------+           |
              +------------------------------------------+                                                               |
                   ^ sel_bridge sel_short sel_drive             outp --[TG]--+                                           |
@@ -27,39 +29,51 @@ Every figure below was made by `signoff run signoff/preamp.toml` on this tree, w
 
 | row | limit | worst | where | tt |
 |---|---|---|---|---|
-| differential gain at 22.5 kHz | at least 34 dB | 36.85 dB | ss_hot | 39.29 dB |
-| input-referred noise at 22.5 kHz | at most 7 nV/rtHz | 5.59 nV/rtHz | ff_hot | 5.01 nV/rtHz |
-| offset, mean and 3 sigma of 40 samples | within 6 mV | -0.54 mV | tt | -0.54 mV |
-| gain on every mismatch sample, 1.62 V, -40 C | at least 34 dB | 39.58 dB | ss_cold, 40 samples | |
-| output common mode minus 0.5 V, every sample | within 100 mV | -66.6 mV | ss_cold, 40 samples | |
-| common-mode loop phase margin (2 pF, pad on outp, pad on outn) | at least 55 deg | 76.7 deg | ff_cold, pad | 80.1 deg |
-| gain through the test pads against the normal path, through the controller | within 2 % | -0.21 % | ss_hot | -0.12 % |
-| supply current, normal mode | at most 450 uA | 374.4 uA | tt | 374.4 uA |
-| whole chain from power-up, 50 uT tone, controller in reset then idle | at least 34 dB | 36.85 dB | ss_hot | 39.29 dB |
-| start-up to 10 mV of the final output common mode | at most 100 us | 17.5 us | ss_cold | 12.1 us |
-| model input noise at 22.5 kHz against the transistors | within 10 % | 0.002 % | ss_hot | 0.002 % |
+| differential gain at 22.5 kHz | at least 34 dB | 35.97 dB | ss_hot | 39.28 dB |
+| input-referred noise at 22.5 kHz | at most 7 nV/rtHz | 5.82 nV/rtHz | ff_hot | 5.20 nV/rtHz |
+| offset, mean and 3 sigma of 40 samples | within 6 mV | -0.67 mV | tt | -0.67 mV |
+| gain on every mismatch sample, 1.62 V, -40 C | at least 34 dB | 39.63 dB | ss_cold, 40 samples | |
+| output common mode minus 0.5 V, every sample | within 100 mV | -72.5 mV | ss_cold, 40 samples | |
+| common-mode loop phase margin (2 pF, pad on outp, pad on outn) | at least 55 deg | 78.3 deg | ff_cold | 84.7 deg |
+| gain through the test pads against the normal path, through the controller | within 2 % | -0.16 % | ss_hot | -0.04 % |
+| supply current, normal mode | at most 450 uA | 374.1 uA | tt | 374.1 uA |
+| whole chain from power-up, 50 uT tone, controller in reset then idle | at least 34 dB | 35.96 dB | ss_hot | 39.28 dB |
+| start-up to 10 mV of the final output common mode | at most 100 us | 15.7 us | ss_cold | 15.6 us |
+| model input noise at 22.5 kHz against the transistors | within 10 % | 0.0014 % | tt | 0.0014 % |
 | fg_testctl bench mismatches against its reference model (2161 commands) | 0 | 0 | one run | |
 | fg_testctl outputs X or Z after reset | 0 | 0 | one run | |
 | fg_testctl route violations | 0 | 0 | one run | |
 | fg_testctl setup and hold slack, 5% derate | at least 0 ns | setup 64.9 ns (slow), hold 0.37 ns (fast) | one run of each Liberty corner | |
-| PSRR at 22.5 kHz, worst of 40 samples (stretch) | at least 70 dB | 79.7 dB | tt | 79.7 dB |
-| model NEMI over 19.5 to 25.5 kHz, bridge and amplifier (stretch) | at most 1 uT | 0.696 uT | tt | 0.696 uT |
+| PSRR at 22.5 kHz, worst of 40 samples (stretch) | at least 70 dB | 89.6 dB | tt | 89.6 dB |
+| model NEMI over 19.5 to 25.5 kHz, bridge and amplifier (stretch) | at most 1 uT | 0.707 uT | tt | 0.707 uT |
+
+Three rows are the project's own, beyond the specification, in signoff/preamp.toml beside the locked include; they gate like the others:
+
+| row | limit | worst | where | tt |
+|---|---|---|---|---|
+| vdda current with en low, settled (standby) | at most 1000 nA | 77.0 nA | ff_hot | 0.77 nA |
+| en rising to the output common mode within 10 mV of final (wakeup) | at most 100 us | 25.0 us | tt | 25.0 us |
+| PSRR at 22.5 kHz with the vcm_ref filter, worst of 40 samples (psrr_filtered) | at least 85 dB | 89.6 dB | tt | 89.6 dB |
+
+The goals were 0.1 uA of standby at tt (met), 20 us of wake-up (missed at tt, where the common-mode loop overshoots by just over 10 mV some 25 us after en rises) and 90 dB of PSRR (missed by 0.4 dB).
 
 The binding gain and noise rows, with the core from its schematic beside its extraction, were made by `make layout ext-sim CORNER=<corner>` (the switches and mux are schematics in both):
 
 | corner | gain, schematic | gain, extracted | noise, schematic | noise, extracted |
 |---|---|---|---|---|
-| tt | 39.27 dB | 39.29 dB | 5.09 nV/rtHz | 5.01 nV/rtHz |
-| ss_cold | 39.71 dB | 39.77 dB | 4.39 nV/rtHz | 4.32 nV/rtHz |
-| ss_hot | 36.97 dB | 36.85 dB | 5.61 nV/rtHz | 5.54 nV/rtHz |
-| ff_cold | 39.94 dB | 40.04 dB | 4.40 nV/rtHz | 4.32 nV/rtHz |
-| ff_hot | 37.13 dB | 37.10 dB | 5.67 nV/rtHz | 5.59 nV/rtHz |
+| tt | 39.29 dB | 39.28 dB | 5.27 nV/rtHz | 5.20 nV/rtHz |
+| ss_cold | 39.86 dB | 39.89 dB | 4.54 nV/rtHz | 4.47 nV/rtHz |
+| ss_hot | 36.21 dB | 35.97 dB | 5.79 nV/rtHz | 5.73 nV/rtHz |
+| ff_cold | 40.13 dB | 40.22 dB | 4.58 nV/rtHz | 4.50 nV/rtHz |
+| ff_hot | 37.25 dB | 37.23 dB | 5.90 nV/rtHz | 5.82 nV/rtHz |
 
-The drawn core alone is signed off by `signoff run signoff/preamp_core.toml`: DRC clean in KLayout and Magic, LVS matched, 54,627 um2 (296 x 185 um), and core_gain (1 kOhm source on each input, 2 pF on each output) of 36.85 dB at ss_hot and 39.29 dB at tt, extracted.
+The drawn core alone is signed off by `signoff run signoff/preamp_core.toml`: DRC clean in KLayout and Magic, LVS matched, 48,247 um2 (209.5 x 230.4 um, against the project's own bound of 54,627 um2 and goal of 50,000), and core_gain (1 kOhm source on each input, 2 pF on each output) of 35.97 dB at ss_hot and 39.28 dB at tt, extracted.
+
+From the top edge, the core holds the tail band (M5 with its bias diode in the middle, the enable logic, iref switches and start-up timer on its left, CF on its right, CT and RF under it), the pair in two rows of four 560/2 um units (four a side, B A A B over A B B A), the loads in two rows of four 56/20 um units (four a side in the same pattern, a dummy at each row end), a band of MIMs (CR1, CSN, CCN and their mirror images turned sideways) and the loop band (the error amplifier with M6 and M7 as A B B A in one n-well, the power-down switches, the 320 Ohm/sq and 2 kOhm/sq resistor arrays and a channel of metal2 bands). Nets cross the rows on metal3 risers; inp and inn are fed from the centre line. A p-tap ring on vss closes the core. Every MIM sits over field with only metal2 under it, as the kit's capm.10 asks. Neither drc deck of signoff has that rule, so tools/capm10.py counts its markers on the GDS as the kit's KLayout deck writes the rule, and `make test` fails on any marker (0 on this core); `signoff/pending` names it as the check that stands in. The extracted coupling of outp and of outn to vbn, the Miller capacitors' common plate, is 192.9 and 192.4 fF, and a test holds the two within 1 %.
 
 ![fg_core layout](doc/fg_core_layout.png)
 
-`make devices` prints each device group's share of the noise from a bench that builds the core from its schematic subcells. At ss_hot the pair gives 3.50 nV/rtHz thermal and 1.65 flicker, the loads 3.24 thermal and 2.02 flicker, and the two bridge switches 1.38. The tail keeps 214 mV above Vdsat at ss_cold.
+`make devices` prints each device group's share of the noise from a bench that builds the core from its schematic subcells. At ss_hot the pair gives 3.64 nV/rtHz thermal and 1.83 flicker, the loads 3.28 thermal and 2.08 flicker, and the two bridge switches 1.38. The tail keeps 203 mV above Vdsat at ss_cold.
 
 ## Model
 
@@ -69,14 +83,14 @@ fg/model.py reads like its equations. The gain is gm1 (rds1 // rds3 // Rs), with
 
 | figure | model | transistors |
 |---|---|---|
-| input noise at 22.5 kHz | 5.010 nV/rtHz | 5.010 nV/rtHz |
-| gain at 22.5 kHz | 39.30 dB | 39.29 dB |
-| NEMI over 19.5 to 25.5 kHz | 0.696 uT | |
-| input offset, 3 sigma (Pelgrom fit of 100 copies of each unit) | 0.58 mV | 0.51 mV (offset row, 40 samples) |
+| input noise at 22.5 kHz | 5.196 nV/rtHz | 5.196 nV/rtHz |
+| gain at 22.5 kHz | 39.28 dB | 39.28 dB |
+| NEMI over 19.5 to 25.5 kHz | 0.707 uT | |
+| input offset, 3 sigma (Pelgrom fit of 100 copies of each unit) | 0.645 mV | 0.67 mV (offset row, 40 samples) |
 | low-supply samples with gain of at least 34 dB and vcm error within 100 mV | | 40 of 40 |
-| low-supply failing fraction, normal fit of the 40 samples | 4.4e-12 | |
+| low-supply failing fraction, normal fit of the 40 samples | 1.9e-8 | |
 
-The normal fit puts the gain at 39.73 dB with a sigma of 0.065 dB, and the common-mode error at -44.3 mV with a sigma of 8.2 mV, 6.8 sigma inside its limit, so the common mode sets the low-supply yield. The two figures are taken as independent.
+The normal fit puts the gain at 39.85 dB with a sigma of 0.084 dB, and the common-mode error at -50.2 mV with a sigma of 9.1 mV, 5.5 sigma inside its limit, so the common mode sets the low-supply yield. The two figures are taken as independent.
 
 ## Tools and set-up
 
@@ -109,12 +123,19 @@ On a fresh clone, `make test` builds everything from source (netlists, the drawn
 | bridge_p, bridge_n | analog in | bridge outputs, 0.6 V common mode, 1 kOhm source each |
 | outp, outn | analog out | 0.5 V common mode at 1.8 V, 2 pF next stage each |
 | iref | bias | 10 uA drawn out of the pin |
+| en | logic in | high (vddd level) for operation, low for power-down |
 | test_in | analog in | test-input pad, 50 Ohm tester source |
 | test_out | analog out | test-output pad, 10 pF |
 | sel_bridge, sel_short, sel_drive | logic in | input mode, one-hot, vddd levels, from fg_testctl |
 | sel_outp, sel_outn | logic in | mux channel, both low is off, from fg_testctl |
 
 fg_testctl has the pins test_clk (up to 10 MHz), test_data, test_load and rst_n, all on vddd. doc/datasheet.rst gives its command table.
+
+## Power-down
+
+en is driven from vddd, which may sit 0.36 V under vdda, so it drives NMOS gates and one inverter on vdda only. With en low, a transmission gate opens the iref pin, the tail's gate vbp is pulled to vdda, vbn and the sense node are pulled to vss and the vcm_ref divider is cut from vdda: the tail, the error amplifier, the loads and the divider draw nothing, and outp and outn sit at vss through the sense resistors (under 1 mV in the standby bench). The benches drive en through 1 kOhm and gate the fixture's 10 uA reference with it, as the chip's reference is off in power-down. Every locked row is measured with en high.
+
+vcm_ref is low-passed (9.6 MOhm of 2 kOhm/sq poly and 4.3 pF of MIM, a 3.9 kHz pole at tt and 5.2 kHz at ff_cold) so that supply ripple at 22.5 kHz stays off the reference; at DC the common mode still follows vdda. A start-up timer in fg_bias (0.98 pF charged from vbp) shorts the filter's resistor for 14 to 29 us after en rises or the supplies come up with en high, so start-up and wake-up do not wait for the filter. The standby, wakeup and psrr_filtered rows above give the figures.
 
 ## Files
 
@@ -127,13 +148,13 @@ fg_testctl has the pins test_clk (up to 10 MHz), test_data, test_load and rst_n,
 | layout | the Magic script that draws fg_core |
 | benches | one ngspice deck for each bench, the bridge model, the shared fixture, the static selects, the controller through d_cosim, the tester, and the top opened at vbn; blocks/ holds block benches |
 | fg | measurement code used by the benches (sine fit, zero crossing, Tian loop gain), the runner of plain decks, the model with its block runs, and the datasheet's table |
-| tools | plain ngspice runs at a corner, the mismatch run, the sweeps, the extracted wire loads and the layout picture |
+| tools | plain ngspice runs at a corner, the mismatch run, the sweeps, the extracted wire loads, the layout picture and the count of capm.10 markers |
 | signoff | the two configurations, the locked limits and the pending list |
 | tests | tests of the measurement code, the tools and the make targets; cases/ holds their inputs and the planted faults |
 | doc | design review table, design notes, the layout picture, and the datasheet's generated table and plots |
 
 ## Status
 
-Every row of the specification is built and met, and `signoff/pending` is empty. CI prints it on every run.
+Every row of the specification is built and met, and so are the project's own rows for power-down and the filtered PSRR. `signoff/pending` holds one row, `capm.10`, a 'tool:' row: signoff's drc decks lack the kit's MIM rule, and tools/capm10.py, run by `make test`, stands in. CI prints the list on every run. The offset servo mode of the plan is not built yet.
 
 Four faults are planted, each a patch that the faults check applies to a copy: the bridge switches drawn at W = 6 um (caught by the noise row, and the model's switch term follows it, see doc/design_notes.rst), the mux's transmission gates driven with the wrong polarity (caught by the gain row), the pair's drains strapped to the wrong outputs in the layout script (caught by lvs), and fg_testctl's bit counter stopping at 8, so a command of 9 bits applies (caught by the logic bench).
