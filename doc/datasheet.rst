@@ -61,7 +61,7 @@ Power-down
 ----------
 en is a vddd-level input; vddd may sit up to 0.36 V under vdda, and en drives only NMOS gates and one inverter on vdda. With en low, a series switch opens the iref pin, the tail's gate is pulled to vdda, the loads' gate vbn and the sense node are pulled to vss, and the vcm_ref divider is cut from vdda, so the tail, the error amplifier, the loads and the divider draw nothing. The outputs then sit at vss through the sense resistors (within 1 mV of it in the standby run), and the chip's reference should be off too. The standby current is at most 77 nA (ff_hot) and 0.77 nA at tt, from the standby row of ``signoff run signoff/preamp.toml`` at the five corners, core extracted. These rows, wakeup and psrr_filtered are the project's own, beyond the specification, and are not in the table of the specification's rows below.
 
-When en rises, a start-up timer (a 0.98 pF capacitor charged at about 30 nA) holds the vcm_ref filter's resistor shorted for 14 to 29 us, so the filter's 4.3 pF follows the divider at once; the outputs' common mode then settles within 10 mV in at most 25.0 us (tt; wakeup row of the same run at the five corners). The same timer runs at power-up when en is already high.
+When en rises, a start-up timer (a 0.98 pF capacitor charged at about 30 nA) holds the vcm_ref filter's resistor shorted for 14 to 29 us (wakeup bench with the schematic core at tt, ss_cold and ff_hot), so the filter's 4.3 pF follows the divider at once; the outputs' common mode then settles within 10 mV in at most 25.0 us (tt; wakeup row of the same run at the five corners). The same timer runs at power-up when en is already high.
 
 The vcm_ref filter (9.6 MOhm and 4.3 pF at tt, a 3.9 kHz pole at tt and 5.2 kHz at ff_cold from an .ac run of the filter alone) keeps supply ripple at the carrier off the reference, so the differential PSRR at 22.5 kHz reads 89.6 dB on the worst of 40 mismatch samples, core extracted (psrr_filtered row of the same run); at DC the common mode still follows vdda.
 

@@ -169,6 +169,6 @@ Cases 24 to 37 come from a review of the whole built IP and of the plan for powe
    * - 37
      - The trial filter (1000 um, 9.8 pF) gave a 14.8 kHz pole extracted, and a divider kept alive in power-down drew 2.8 uA at ff while its capacitor still started empty.
      - moderate
-     - Pole at 3.9 kHz at tt, 5.2 kHz at ff_cold (an .ac run of the filter alone); the divider is off in power-down; a start-up timer shorts the filter resistor for 14 to 29 us after en rises, also at power-up. Start-up at most 15.7 us (ss_cold), wake-up at most 25.0 us (tt).
+     - Pole at 3.9 kHz at tt, 5.2 kHz at ff_cold (an .ac run of the filter alone); the divider is off in power-down; a start-up timer shorts the filter resistor for 14 to 29 us after en rises (wakeup bench, schematic core, tt, ss_cold and ff_hot), also at power-up. Start-up at most 15.7 us (ss_cold), wake-up at most 25.0 us (tt).
      - psrr_filtered, startup and wakeup rows at every corner
 

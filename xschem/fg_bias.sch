@@ -77,7 +77,7 @@ C {lab_pin.sym} 880 580 0 0 {name=l36 lab=ena}
 C {lab_pin.sym} 920 610 0 0 {name=l37 lab=vbp}
 
 T {start-up timer} 800 700 0 0 0.3 0.3 {}
-T {bypass stays high for 14 to 29 us after en rises (wakeup bench, schematic, tt and the extreme corners), past the end of a 10 us supply ramp at ss, while the reference filter in fg_cmfb is charged past its resistor} 800 730 0 0 0.2 0.2 {}
+T {bypass stays high for 14 to 29 us after en rises (wakeup bench, schematic, at tt, ss_cold and ff_hot), past the end of a 10 us supply ramp at ss, while the reference filter in fg_cmfb is charged past its resistor} 800 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 840 0 0 {name=MT L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {0.42/20 on vbp: about 28 nA} 950 830 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 810 0 0 {name=l38 lab=vdda}

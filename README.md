@@ -135,7 +135,7 @@ fg_testctl has the pins test_clk (up to 10 MHz), test_data, test_load and rst_n,
 
 en is driven from vddd, which may sit 0.36 V under vdda, so it drives NMOS gates and one inverter on vdda only. With en low, a transmission gate opens the iref pin, the tail's gate vbp is pulled to vdda, vbn and the sense node are pulled to vss and the vcm_ref divider is cut from vdda: the tail, the error amplifier, the loads and the divider draw nothing, and outp and outn sit at vss through the sense resistors (under 1 mV in the standby bench). The benches drive en through 1 kOhm and gate the fixture's 10 uA reference with it, as the chip's reference is off in power-down. Every locked row is measured with en high.
 
-vcm_ref is low-passed (9.6 MOhm of 2 kOhm/sq poly and 4.3 pF of MIM, a 3.9 kHz pole at tt and 5.2 kHz at ff_cold) so that supply ripple at 22.5 kHz stays off the reference; at DC the common mode still follows vdda. A start-up timer in fg_bias (0.98 pF charged from vbp) shorts the filter's resistor for 14 to 29 us after en rises or the supplies come up with en high, so start-up and wake-up do not wait for the filter. The standby, wakeup and psrr_filtered rows above give the figures.
+vcm_ref is low-passed (9.6 MOhm of 2 kOhm/sq poly and 4.3 pF of MIM, a 3.9 kHz pole at tt and 5.2 kHz at ff_cold) so that supply ripple at 22.5 kHz stays off the reference; at DC the common mode still follows vdda. A start-up timer in fg_bias (0.98 pF charged from vbp) shorts the filter's resistor for 14 to 29 us (wakeup bench with the schematic core at tt, ss_cold and ff_hot) after en rises or the supplies come up with en high, so start-up and wake-up do not wait for the filter. The standby, wakeup and psrr_filtered rows above give the figures.
 
 ## Files
 
