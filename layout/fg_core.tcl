@@ -158,6 +158,7 @@ proc dummy_segment {name i side extent} {
 # metal4 handle to a metal3 riser 1.34 um clear of capm (capm.11), on the side away from the
 # generator's bottom-plate contact. The bottom plate meets a metal3 stub beyond that contact.
 # mirror 1 turns the cell sideways, so the contact and stub face left and the riser right.
+# Returns the top plate riser's x and the stub's left and right x.
 proc mim {name w l x y net stub_net stub_from stub_to {mirror 0}} {
     set shift [expr {$mirror ? -0.73 : 0.73}]
     place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x + $shift}] $y [list w $w l $l]
@@ -178,24 +179,26 @@ proc mim {name w l x y net stub_net stub_from stub_to {mirror 0}} {
     # bottom plate stub
     set far [expr {$x - $side * ($w / 2.0 + 1.6)}]
     riser $stub_net $far $stub_from [expr {$far - $side * 2.4}] $stub_to
-    return [list $riser_x [expr {$top + 1.5}]]
+    return [list $riser_x [expr {min($far, $far - $side * 2.4)}] [expr {max($far, $far - $side * 2.4)}]]
 }
 
 # vss ring
-# A p-tap strip with its li, and a metal1 strip on mcon beside it, all round the core.
-proc ring_side {x1 y1 x2 y2 vertical} {
-    # x1 y1 x2 y2 is the outer strip, 1.3 um across; the tap takes the outer 0.6
-    if {$vertical} {
-        set out [expr {$x1 < 0 ? $x1 : $x2}]
-        set in [expr {$x1 < 0 ? 1 : -1}]
+# A p-tap strip with its li, and a metal1 strip on mcon beside it, all round the core; its outer
+# edge sits at x = -/+ring.
+set ring 104.6
+proc ring_side {x1 y1 x2 y2 outward} {
+    # x1 y1 x2 y2 is the strip, 1.3 um across; the tap takes the 0.6 on the outward side
+    if {$outward in {left right}} {
+        set out [expr {$outward eq "left" ? $x1 : $x2}]
+        set in [expr {$outward eq "left" ? 1 : -1}]
         rect psd $out $y1 [expr {$out + $in * 0.6}] $y2
         rect psc [expr {$out + $in * 0.215}] [expr {$y1 + 1.6}] [expr {$out + $in * 0.385}] [expr {$y2 - 1.6}]
         rect locali $x1 $y1 $x2 $y2
         rect mcon [expr {$out + $in * 0.93}] [expr {$y1 + 1.6}] [expr {$out + $in * 1.1}] [expr {$y2 - 1.6}]
         rect metal1 [expr {$out + $in * 0.8}] $y1 [expr {$out + $in * 1.23}] $y2
     } else {
-        set out [expr {$y1 < -100 ? $y1 : $y2}]
-        set in [expr {$y1 < -100 ? 1 : -1}]
+        set out [expr {$outward eq "bottom" ? $y1 : $y2}]
+        set in [expr {$outward eq "bottom" ? 1 : -1}]
         rect psd $x1 $out $x2 [expr {$out + $in * 0.6}]
         rect psc [expr {$x1 + 1.6}] [expr {$out + $in * 0.215}] [expr {$x2 - 1.6}] [expr {$out + $in * 0.385}]
         rect locali $x1 $y1 $x2 $y2
@@ -203,15 +206,14 @@ proc ring_side {x1 y1 x2 y2 vertical} {
         rect metal1 $x1 [expr {$out + $in * 0.8}] $x2 [expr {$out + $in * 1.23}]
     }
 }
-# a vss band ending on the ring's metal1
+# a vss band ending on the ring's metal1, on the side of x
 proc ring_tie {x y1 y2} {
-    set m [expr {$x < 0 ? -103.585 : 103.585}]
+    set m [expr {($x < 0 ? -1 : 1) * ($::ring - 1.015)}]
     rect via1 [expr {$m - 0.13}] [expr {$y1 + 0.07}] [expr {$m + 0.13}] [expr {$y2 - 0.07}]
     rect metal1 [expr {$m - 0.215}] [expr {$y1 - 0.1}] [expr {$m + 0.215}] [expr {$y2 + 0.1}]
 }
 
 set left -103.4
-set right 103.4
 
 
 # tail band
@@ -283,8 +285,7 @@ foreach {net x} {ena -56.0 ramp -55.1 en -54.2} {
 line diode 4.0 [expr {[lindex [dict get $logic diode] 0] - 0.1}] [expr {[lindex [dict get $source diode] 1] + 0.1}]
 
 # CT, 30 x 16 um under M5's left half
-mim ct 30 16 -31.0 -23.5 ramp vss -31.4 -15.6
-set ct_riser -47.64
+set ct_riser [lindex [mim ct 30 16 -31.0 -23.5 ramp vss -31.4 -15.6] 0]
 line ramp $ct_riser [expr {[lindex [dict get $logic ramp] 0] - 0.1}] -14.0
 
 # RF, ten 10 um segments under M5's right half; its top ends meet diode and vbp
@@ -294,8 +295,8 @@ tap rf 0 top [dict get $logic diode]
 tap rf 9 top [dict get $logic vbp]
 
 # CF, 30 x 30 um right of M5: top plate vbp, bottom plate vdda
-mim cf 30 30 77.0 -17.5 vbp vdda -31.9 -3.1
-line vbp 60.36 [expr {[lindex [dict get $source vbp] 0] - 0.1}] -1.0
+set cf_riser [lindex [mim cf 30 30 77.0 -17.5 vbp vdda -31.9 -3.1] 0]
+line vbp $cf_riser [expr {[lindex [dict get $source vbp] 0] - 0.1}] -1.0
 
 
 # input pair
@@ -358,7 +359,6 @@ set lupper -112.4
 set llower [expr {$lupper - 30.5}]
 set edge [expr {$llower + 14}]
 set vbn [list [expr {$edge + 0.95}] [expr {$edge + 1.55}]]
-set loads {}
 foreach {row y side pattern} [list upper $lupper bottom {B A A B} lower $llower top {A B B A}] {
     set outp [list [expr {$y - 13.7}] [expr {$y - 5.0}]]
     set vss  [list [expr {$y - 4.2}] [expr {$y + 4.2}]]
@@ -377,7 +377,6 @@ foreach {row y side pattern} [list upper $lupper bottom {B A A B} lower $llower 
     band vss -104.2 104.2 {*}$vss
     band outn -102.0 102.0 {*}$outn
     foreach x {-104 104} { ring_tie $x {*}$vss }
-    dict set loads $row [dict create outp $outp vss $vss outn $outn]
 }
 band vbn -102.0 102.0 {*}$vbn
 
@@ -391,12 +390,12 @@ set mim_vss [list [expr {$mim_top - 21.0}] [expr {$mim_top - 20.4}]]
 band vss -104.2 104.2 {*}$mim_vss
 foreach x {-104 104} { ring_tie $x {*}$mim_vss }
 set mim_y [expr {$mim_top - 15.0}]
-mim ccn 30 30 -17.5 $mim_y outn vbn $mim_top [expr {$mim_top - 30}]
-mim ccp 30 30 17.5 $mim_y outp vbn $mim_top [expr {$mim_top - 30}] 1
-mim cr1 30 27 -55.5 [expr {$mim_top - 13.5}] vcm_ref vss [expr {$mim_top - 27}] [expr {$mim_top - 0.1}]
-mim cr2 30 27 55.5 [expr {$mim_top - 13.5}] vcm_ref vss [expr {$mim_top - 27}] [expr {$mim_top - 0.1}] 1
-mim csn 10 10 -83.5 [expr {$mim_top - 5.0}] outn vcm_sense [expr {$mim_top - 10}] [expr {$mim_top - 0.1}]
-mim csp 10 10 83.5 [expr {$mim_top - 5.0}] outp vcm_sense [expr {$mim_top - 10}] [expr {$mim_top - 0.1}] 1
+set ccn [mim ccn 30 30 -17.5 $mim_y outn vbn $mim_top [expr {$mim_top - 30}]]
+set ccp [mim ccp 30 30 17.5 $mim_y outp vbn $mim_top [expr {$mim_top - 30}] 1]
+set cr1 [mim cr1 30 27 -55.5 [expr {$mim_top - 13.5}] vcm_ref vss [expr {$mim_top - 27}] [expr {$mim_top - 0.1}]]
+set cr2 [mim cr2 30 27 55.5 [expr {$mim_top - 13.5}] vcm_ref vss [expr {$mim_top - 27}] [expr {$mim_top - 0.1}] 1]
+set csn [mim csn 10 10 -83.5 [expr {$mim_top - 5.0}] outn vcm_sense [expr {$mim_top - 10}] [expr {$mim_top - 0.1}]]
+set csp [mim csp 10 10 83.5 [expr {$mim_top - 5.0}] outp vcm_sense [expr {$mim_top - 10}] [expr {$mim_top - 0.1}] 1]
 
 
 # loop band
@@ -457,7 +456,7 @@ rect nwell [lindex $m6a 0] [lindex $m6a 1] [lindex $m6b 2] [lindex $m6b 3]
 
 foreach net {vbp vcm_sense vcm_ref enb bypass emir} { band $net $left -20.0 {*}[dict get $a_gate $net] }
 
-# CR3, 30 x 16 um over the field above the error amplifier, under CR1's vcm_ref riser
+# CR3, 30 x 16 um over the field above the error amplifier, under CR1 and on its vcm_ref riser
 set cr3_y [expr {[lindex [dict get $a_gate emir] 1] + 10.2}]
 mim cr3 30 16 -55.5 $cr3_y vcm_ref vss [expr {$cr3_y - 7.9}] [expr {$cr3_y + 7.9}]
 set cr3_vss [list [expr {$cr3_y - 0.3}] [expr {$cr3_y + 0.3}]]
@@ -476,17 +475,18 @@ foreach x {-104 104} { ring_tie $x {*}[dict get $channel vss] }
 
 
 # long risers
-# outn and outp leave the pair at x = -/+34.14 and -/+90.14, down past the loads to the MIM
-# band (CCN/CCP and CSN/CSP risers) and the channel; the centre vbn riser joins the load gates,
+# outn and outp leave the pair on the risers of CCN/CCP and CSN/CSP, down past the loads to the
+# MIM band and the channel; the centre vbn riser joins the load gates,
 # both Miller bottom plates and the channel; vcm_ref and vcm_sense drop from the MIM band.
 set out_top [expr {[lindex [dict get $pair upper outn] 1] - 0.2}]
 set ch_out [expr {[lindex [dict get $channel outn] 0] - 0.1}]
-foreach x {-90.14 -34.14} { line outn $x $ch_out $out_top }
-foreach x {34.14 90.14} { line outp $x $ch_out $out_top }
+foreach cap [list $csn $ccn] { line outn [lindex $cap 0] $ch_out $out_top }
+foreach cap [list $ccp $csp] { line outp [lindex $cap 0] $ch_out $out_top }
 riser vbn -1.0 [expr {[lindex [dict get $channel vbn] 0] - 0.1}] 1.0 [expr {[lindex $vbn 1] + 0.1}]
-foreach x {-72.14 72.14} { line vcm_ref $x [expr {[lindex [dict get $channel vcm_ref] 0] - 0.1}] [expr {$mim_top + 1.5}] }
-foreach x {-75.7 75.7} {
-    riser vcm_sense [expr {$x - 1.2}] [expr {[lindex [dict get $channel vcm_sense] 0] - 0.1}] [expr {$x + 1.2}] [expr {$mim_top - 9.9}]
+foreach cap [list $cr1 $cr2] { line vcm_ref [lindex $cap 0] [expr {[lindex [dict get $channel vcm_ref] 0] - 0.1}] [expr {$mim_top + 1.5}] }
+# the sense capacitors' stubs run on down to the channel
+foreach cap [list $csn $csp] {
+    riser vcm_sense [lindex $cap 1] [expr {[lindex [dict get $channel vcm_sense] 0] - 0.1}] [lindex $cap 2] [expr {$mim_top - 9.9}]
 }
 
 # edge risers: vdda, vbp, enb and bypass from the tail band down to the loop band
@@ -500,10 +500,10 @@ line bypass -100.0 [expr {[lindex [dict get $a_gate bypass] 0] - 0.1}] [expr {[l
 # vss ring
 set ring_top -0.6
 set ring_bottom [expr {[lindex [dict get $channel vss] 0] - 0.5}]
-ring_side -104.6 [expr {$ring_bottom - 1.3}] 104.6 $ring_bottom 0
-ring_side -104.6 [expr {$ring_top - 1.3}] 104.6 $ring_top 0
-ring_side -104.6 [expr {$ring_bottom - 1.3}] -103.3 $ring_top 1
-ring_side 103.3 [expr {$ring_bottom - 1.3}] 104.6 $ring_top 1
+ring_side -$ring [expr {$ring_bottom - 1.3}] $ring $ring_bottom bottom
+ring_side -$ring [expr {$ring_top - 1.3}] $ring $ring_top top
+ring_side -$ring [expr {$ring_bottom - 1.3}] [expr {1.3 - $ring}] $ring_top left
+ring_side [expr {$ring - 1.3}] [expr {$ring_bottom - 1.3}] $ring $ring_top right
 
 
 # via2
