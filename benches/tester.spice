@@ -27,13 +27,24 @@ rout source pin 50
 cpin pin vss 2p
 .ends tester_pin
 
-* DC null: test_in ramps slowly from centre-span to centre+span between start and stop,
-* and the level is held where outp - outn turns positive. The comparator reads high
-* until start, so an output already positive there gives no edge and no null. The
-* tester's comparator, latch and hold are test equipment, so they are ideal.
-.subckt null_hold outp outn level vss centre=0.6 span=15m start=20u stop=180u
-vramp ramp vss pwl(0 {centre-span} {start} {centre-span} {stop} {centre+span})
-bcompare crossed vss v = time <= start ? 1 : (time < stop && v(outp) > v(outn) ? 1 : 0)
+* Level store: the input is tracked from start to stop, then held. It loads nothing.
+.subckt level_store in level vss start=0 stop=1u
+einput sense vss in vss 1
+vcontrol control vss pwl(0 0 {start} 0 {start+1n} 1 {stop} 1 {stop+1n} 0)
+strack sense held control vss track
+.model track sw(vt=0.5 vh=0 ron=10 roff=1e15)
+chold held vss 1n
+ebuffer level vss held vss 1
+.ends level_store
+
+* Crossing hold: the ramp is tracked until sense crosses reference between start and
+* stop, rising for direction=1 and falling for direction=-1, and then held. The
+* comparator reads high until start, so a sense already past the reference there gives
+* no edge and no hold, and the tracking output stays high. The tester's comparator,
+* latch and hold are test equipment, so they are ideal.
+.subckt crossing_hold sense reference ramp level tracking vss start=0 stop=1u direction=1
+bcompare crossed vss v = time <= start ? 1 :
++ (time < stop && direction*(v(sense) - v(reference)) > 0 ? 1 : 0)
 acompare [crossed] [crossed_d] compare_in
 .model compare_in adc_bridge(in_low=0.5 in_high=0.5)
 alatch one crossed_d null null held_d tracking_d latch
@@ -46,4 +57,4 @@ strack ramp hold tracking vss track
 .model track sw(vt=0.5 vh=0 ron=10 roff=1e15)
 chold hold vss 1n
 ebuffer level vss hold vss 1
-.ends null_hold
+.ends crossing_hold
