@@ -45,6 +45,16 @@ meas tran t_settled when vcm_deviation=10m fall=last
 let startup_us = (t_settled - 0.9*10u)*1e6
 echo "startup_us = $&startup_us"
 
+* Selects during the 10 us supply ramp: the highest level of the four that reset holds
+* low. sel_bridge is left out because reset drives it high as soon as the controller's
+* output stage works (from about 0.75 V of vddd at ss_cold), so its rise is not a float.
+let select_low_max = max(max(v(sel_short), v(sel_drive)), max(v(sel_outp), v(sel_outn)))
+let select_ramp_max_v = 1e30
+meas tran select_ramp_max_v max select_low_max from=0 to=10u
+if select_ramp_max_v < 1e29
+  echo "select_ramp_max_v = $&select_ramp_max_v"
+end
+
 * The controller must hold normal mode with the mux off for the whole record,
 * else the record is not written and the run fails.
 let normal_mode = v(sel_bridge) - v(sel_short) - v(sel_drive) - v(sel_outp) - v(sel_outn)

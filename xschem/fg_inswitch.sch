@@ -109,12 +109,12 @@ C {lab_pin.sym} -20 500 0 0 {name=l49 lab=sel_bridge}
 C {lab_pin.sym} 20 530 0 1 {name=l50 lab=bridge_off}
 C {lab_pin.sym} 20 500 0 1 {name=l51 lab=vddd}
 T {small: light load on the select pin} 150 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mbuffer_bridge_n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mbuffer_bridge_n L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l52 lab=bridge_off}
 C {lab_pin.sym} -20 600 0 0 {name=l53 lab=sel_bridge}
 C {lab_pin.sym} 20 630 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l55 lab=vss}
-T {small: light load on the select pin} 150 580 0 0 0.2 0.2 {}
+T {W/L=0.42/2: weak, keeps bridge_off high while sel_bridge floats, so its pull-down holds; slows the make} 150 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 500 0 0 {name=Mpullup_bridge L=6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 470 0 1 {name=l56 lab=vddd}
 C {lab_pin.sym} 680 500 0 0 {name=l57 lab=bridge_off}
@@ -133,12 +133,12 @@ C {lab_pin.sym} -20 760 0 0 {name=l65 lab=sel_short}
 C {lab_pin.sym} 20 790 0 1 {name=l66 lab=short_off}
 C {lab_pin.sym} 20 760 0 1 {name=l67 lab=vddd}
 T {small: light load on the select pin} 150 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 860 0 0 {name=Mbuffer_short_n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 860 0 0 {name=Mbuffer_short_n L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l68 lab=short_off}
 C {lab_pin.sym} -20 860 0 0 {name=l69 lab=sel_short}
 C {lab_pin.sym} 20 890 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 20 860 0 1 {name=l71 lab=vss}
-T {small: light load on the select pin} 150 840 0 0 0.2 0.2 {}
+T {W/L=0.42/2: weak, keeps short_off high while sel_short floats, so its pull-down holds; slows the make} 150 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 760 0 0 {name=Mpullup_short L=12 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 730 0 1 {name=l72 lab=vddd}
 C {lab_pin.sym} 680 760 0 0 {name=l73 lab=short_off}
@@ -157,12 +157,12 @@ C {lab_pin.sym} -20 1020 0 0 {name=l81 lab=sel_drive}
 C {lab_pin.sym} 20 1050 0 1 {name=l82 lab=drive_off}
 C {lab_pin.sym} 20 1020 0 1 {name=l83 lab=vddd}
 T {small: light load on the select pin} 150 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=Mbuffer_drive_n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=Mbuffer_drive_n L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1090 0 1 {name=l84 lab=drive_off}
 C {lab_pin.sym} -20 1120 0 0 {name=l85 lab=sel_drive}
 C {lab_pin.sym} 20 1150 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 20 1120 0 1 {name=l87 lab=vss}
-T {small: light load on the select pin} 150 1100 0 0 0.2 0.2 {}
+T {W/L=0.42/2: weak, keeps drive_off high while sel_drive floats, so its pull-down holds; slows the make} 150 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 1020 0 0 {name=Mpullup_drive L=12 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 990 0 1 {name=l88 lab=vddd}
 C {lab_pin.sym} 680 1020 0 0 {name=l89 lab=drive_off}
@@ -175,3 +175,22 @@ C {lab_pin.sym} 680 1120 0 0 {name=l93 lab=drive_off}
 C {lab_pin.sym} 720 1150 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 720 1120 0 1 {name=l95 lab=vss}
 T {W=1: strong, turns two switches and a footer off fast} 850 1100 0 0 0.2 0.2 {}
+T {Select pull-downs} 1400 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=Mselect_pulldown_bridge L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 1 {name=l96 lab=sel_bridge}
+C {lab_pin.sym} 1380 600 0 0 {name=l97 lab=bridge_off}
+C {lab_pin.sym} 1420 630 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 1420 600 0 1 {name=l99 lab=vss}
+T {W/L=0.42/2: holds sel_bridge low while vddd ramps, yet the controller still drives sel_bridge to 0.9 vddd against it; off while sel_bridge is high} 1550 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 860 0 0 {name=Mselect_pulldown_short L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 830 0 1 {name=l100 lab=sel_short}
+C {lab_pin.sym} 1380 860 0 0 {name=l101 lab=short_off}
+C {lab_pin.sym} 1420 890 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 1420 860 0 1 {name=l103 lab=vss}
+T {W/L=0.42/2: holds sel_short low while vddd ramps, yet the controller still drives sel_short to 0.9 vddd against it; off while sel_short is high} 1550 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1120 0 0 {name=Mselect_pulldown_drive L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1090 0 1 {name=l104 lab=sel_drive}
+C {lab_pin.sym} 1380 1120 0 0 {name=l105 lab=drive_off}
+C {lab_pin.sym} 1420 1150 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 1420 1120 0 1 {name=l107 lab=vss}
+T {W/L=0.42/2: holds sel_drive low while vddd ramps, yet the controller still drives sel_drive to 0.9 vddd against it; off while sel_drive is high} 1550 1100 0 0 0.2 0.2 {}

@@ -41,6 +41,7 @@ Rstep step 0 1k
 .control
 set num_threads=1
 save v(inp) v(inn) v(bridge_p) v(test_in) v(x1.vtref) v(x1.gate_bridge) v(x1.gate_short) v(x1.gate_drive) v(step) v(vddd) i(vdda) i(vddd)
++ i(vsel_bridge) i(vsel_short) i(vsel_drive)
 
 * normal mode
 alter vstep dc=1
@@ -52,6 +53,8 @@ if v(step) gt 0.5 & normal
   let idd_normal_ua = -(i(vdda) + i(vddd)) * 1e6
   echo "ron_bridge_ohm = $&ron_bridge_ohm"
   echo "idd_normal_ua = $&idd_normal_ua"
+  let select_high_na = -i(vsel_bridge)*1e9
+  echo "select_high_na = $&select_high_na"
 end
 let select_level = v(vddd)
 set select_high = "$&select_level"
@@ -67,6 +70,8 @@ if v(step) gt 1.5 & short
   let vtref_v = v(x1.vtref)
   set vtref_unloaded = "$&vtref_v"
   echo "vtref_v = $&vtref_v"
+  let select_high_na = -i(vsel_short)*1e9
+  echo "select_high_na = $&select_high_na"
 end
 
 * short mode, 1 uA into vtref through Msp
@@ -93,6 +98,8 @@ let drive = v(x1.gate_bridge) lt 0.1 & v(x1.gate_short) lt 0.1 & v(x1.gate_drive
 if v(step) gt 3.5 & drive
   let ron_drive_ohm = (v(inp) - v(test_in)) / 10u
   echo "ron_drive_ohm = $&ron_drive_ohm"
+  let select_high_na = -i(vsel_drive)*1e9
+  echo "select_high_na = $&select_high_na"
 end
 
 * normal -> drive -> normal

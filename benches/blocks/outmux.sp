@@ -12,7 +12,8 @@ vhigh high 0 {vddd}
 vp1 outp1 cm 0
 vn1 outn1 cm 0
 vt1 out1 shift 0
-rp1 high selp1 1k
+vsense1 high sense1 0
+rp1 sense1 selp1 1k
 rn1 0 seln1 1k
 x1 vddd 0 outp1 outn1 out1 selp1 seln1 fg_outmux
 
@@ -21,7 +22,8 @@ vp2 outp2 cm 0
 vn2 outn2 cm 0
 vt2 out2 shift 0
 rp2 0 selp2 1k
-rn2 high seln2 1k
+vsense2 high sense2 0
+rn2 sense2 seln2 1k
 x2 vddd 0 outp2 outn2 out2 selp2 seln2 fg_outmux
 
 * outn channel on, outp 0.1 V above: off leakage
@@ -63,12 +65,16 @@ let outn_low = 1e30
 let outn_high = 1e30
 let leak_above = 1e30
 let leak_below = 1e30
+let select_outp = 1e30
+let select_outn = 1e30
 meas dc outp_low find i(vp1) at=-0.01 > /dev/null
 meas dc outp_high find i(vp1) at=0.01 > /dev/null
 meas dc outn_low find i(vn2) at=-0.01 > /dev/null
 meas dc outn_high find i(vn2) at=0.01 > /dev/null
 meas dc leak_above find i(vp3) at=0 > /dev/null
 meas dc leak_below find i(vp4) at=0 > /dev/null
+meas dc select_outp find i(vsense1) at=0 > /dev/null
+meas dc select_outn find i(vsense2) at=0 > /dev/null
 
 * Ron from a 20 mV step around the signal level
 if outp_low < 1e29 & outp_high < 1e29
@@ -87,6 +93,14 @@ if leak_above < 1e29 & leak_below < 1e29
     let leak_na = abs(leak_below)*1e9
   end
   echo "leak_off_na = $&leak_na"
+end
+
+* current into a select held high, the pull-down's share included
+if select_outp < 1e29 & select_outn < 1e29
+  let select_outp_na = select_outp*1e9
+  let select_outn_na = select_outn*1e9
+  echo "select_high_na = $&select_outp_na"
+  echo "select_high_na = $&select_outn_na"
 end
 
 * off capacitance from the outp current at 100 kHz
