@@ -7,6 +7,7 @@ TEMP ?=
 RES ?=
 CAP ?=
 SEEDS ?= 40
+SEED ?=
 
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
@@ -77,7 +78,7 @@ ext-sim: netlist
 	@$(PYTHON) tools/ext_sim.py $(POINT)
 
 testmode: netlist
-	@$(PYTHON) tools/testmode.py $(POINT)
+	@$(PYTHON) tools/testmode.py $(POINT) $(if $(SEED),--seed $(SEED))
 
 mc: netlist
 	@$(PYTHON) tools/mc.py --corner ss_cold --vdd $(or $(VDD),1.62) --seeds $(SEEDS)

@@ -242,3 +242,42 @@ def phase_margin(freq, T):
     log_unity = zero_crossing(log_freq, log_magnitude)
     phase = np.degrees(np.unwrap(np.angle(T)))
     return 180 + float(np.interp(log_unity, log_freq, phase)), float(10 ** log_unity)
+
+
+# null of test_in against the shorted offset
+
+# The null ramp moves 0.1875 mV/us (15 mV in 80 us) and ngspice steps 0.2 us, so each held
+# crossing can be up to 0.0375 mV of ramp late. The two up crossings read high and the
+# two down crossings low, so their mean is off by at most half of that.
+NULL_STEP_MV = 0.1875 * 0.2 / 2
+
+# The shorted offset is a large-signal reading, but it is divided by the small-signal gain
+# at the null. The gain falls 1 dB at 1.37 mV of input at ss_hot, so over a 1 mV swing the
+# mean gain is about 2 % low; larger offsets need a wider share. The tone's 22.5 kHz gain
+# differs from the gain at DC by under 0.1 %.
+NULL_GAIN_SHARE = 0.02
+
+
+def input_offset_mv(output_offset_mv, gain_db):
+    """The shorted output offset referred to test_in by the differential gain through the pads."""
+    if not (math.isfinite(output_offset_mv) and math.isfinite(gain_db)):
+        raise MeasureError(f"offset {output_offset_mv} mV or gain {gain_db} dB is not finite")
+    if gain_db <= 0:
+        raise MeasureError(f"gain {gain_db} dB: the pads give no gain")
+    return output_offset_mv / 10 ** (gain_db / 20)
+
+
+def null_tolerance_mv(offset_mv):
+    return NULL_STEP_MV + NULL_GAIN_SHARE * abs(offset_mv)
+
+
+def null_agreement(output_offset_mv, gain_db, null_mv):
+    """(input offset, null plus input offset, tolerance), all mV.
+
+    The null is the test_in level that zeroes the output, so it is minus the input offset,
+    and the sum is zero when the two readings agree.
+    """
+    offset = input_offset_mv(output_offset_mv, gain_db)
+    if not math.isfinite(null_mv):
+        raise MeasureError(f"null {null_mv} mV is not finite")
+    return offset, null_mv + offset, null_tolerance_mv(offset)

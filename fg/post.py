@@ -74,6 +74,7 @@ def testpath(directory, args):
     figures.append(("diff_error_pct", 100 * (abs(differential) / abs(normal["gd"]) - 1)))
     figures += [("reading_outp_db", measure.gain_db(abs(reading["outp"]), 1)),
                 ("reading_outn_db", measure.gain_db(abs(reading["outn"]), 1)),
+                ("reading_diff_db", measure.gain_db(abs(differential), 1)),
                 ("normal_outp_db", measure.gain_db(abs(normal["gp"]), 1)),
                 ("normal_outn_db", measure.gain_db(abs(normal["gn"]), 1))]
     return figures

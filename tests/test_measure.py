@@ -103,6 +103,39 @@ class Arithmetic(unittest.TestCase):
         self.assertAlmostEqual(measure.complex_difference(-gain / 2, gain / 2), -gain, places=12)
 
 
+class NullAgreement(unittest.TestCase):
+    # 53.7 mV shorted at a differential gain of 39.4 dB (93.33) is 0.5754 mV at the input
+    gain_db = 39.4
+    gain = 10 ** (39.4 / 20)
+
+    def test_known_offset(self):
+        offset, total, tolerance = measure.null_agreement(-53.7, self.gain_db, 0.5756)
+        self.assertAlmostEqual(offset, -53.7 / self.gain, places=12)
+        self.assertAlmostEqual(offset, -0.57541, delta=1e-5)
+        self.assertAlmostEqual(total, 0.5756 - 53.7 / self.gain, places=12)
+        self.assertAlmostEqual(tolerance, 0.01875 + 0.02 * 53.7 / self.gain, places=12)
+        self.assertLessEqual(abs(total), tolerance)
+
+    def test_a_factor_of_two_or_a_swapped_sign_is_outside(self):
+        for null in (2 * 0.5754, 0.5754 / 2, -0.5754):
+            with self.subTest(null=null):
+                _, total, tolerance = measure.null_agreement(-53.7, self.gain_db, null)
+                self.assertGreater(abs(total), tolerance)
+        _, total, tolerance = measure.null_agreement(-53.7, self.gain_db - 6.02, 0.5754)
+        self.assertGreater(abs(total), tolerance)
+
+    def test_tolerance_grows_with_the_offset_either_way(self):
+        self.assertAlmostEqual(measure.null_tolerance_mv(0), 0.01875, places=12)
+        self.assertAlmostEqual(measure.null_tolerance_mv(-1), 0.03875, places=12)
+        self.assertAlmostEqual(measure.null_tolerance_mv(1), 0.03875, places=12)
+
+    def test_refuses_bad_readings(self):
+        for offset, gain, null in ((math.nan, 39.4, 0.5), (-53.7, math.inf, 0.5), (-53.7, 0.0, 0.5),
+                                   (-53.7, -3.0, 0.5), (-53.7, 39.4, math.nan)):
+            with self.subTest(offset=offset, gain=gain, null=null), self.assertRaises(MeasureError):
+                measure.null_agreement(offset, gain, null)
+
+
 class PhaseMargin(unittest.TestCase):
     freq = np.logspace(1, 8, 141)
 
@@ -292,6 +325,8 @@ class PostFiles(unittest.TestCase):
         difference = 100 * (abs(self.outp - self.outn) / abs(self.gp - self.gn) - 1)
         self.assertAlmostEqual(values(figures, "diff_error_pct")[0], difference, delta=5e-3)
         self.assertAlmostEqual(values(figures, "reading_outn_db")[0], 20 * math.log10(24.5), delta=1e-3)
+        self.assertAlmostEqual(values(figures, "reading_diff_db")[0], 20 * math.log10(abs(self.outp - self.outn)),
+                               delta=1e-3)
 
     def test_testpath_channels_swapped(self):
         write_testpath(self.folder / "testpath.txt", (self.outn, self.outp), (self.gp, self.gn))
@@ -300,6 +335,8 @@ class PostFiles(unittest.TestCase):
         expected = [100 * (abs(self.outn) / abs(self.gp) - 1), 100 * (abs(self.outp) / abs(self.gn) - 1)]
         for value, answer in zip(values(figures, "error_pct"), expected, strict=True):
             self.assertAlmostEqual(value, answer, delta=5e-3)
+        self.assertAlmostEqual(values(figures, "reading_diff_db")[0], 20 * math.log10(abs(self.outn - self.outp)),
+                               delta=1e-3)
 
     def test_missing_file(self):
         (self.folder / "testpath.txt").unlink()

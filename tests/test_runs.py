@@ -13,6 +13,9 @@ import sim  # noqa: E402
 import sweep  # noqa: E402
 from fg import runs  # noqa: E402
 
+# mismatch sample of the known-answer test mode case: its input offset is 0.53 mV at tt
+OFFSET_SEED = 161
+
 
 class Values(unittest.TestCase):
     def test_every_value_in_order(self):
@@ -138,8 +141,9 @@ class MakeTargets(unittest.TestCase):
             self.assertLess(abs(extracted / schematic - 1), 0.05, name)
 
     def test_testmode_through_the_controller(self):
-        # A hung co-simulation must fail here, not stall CI.
-        out = self.make("testmode", timeout=300)
+        # One mismatch sample with a clear offset, so the shorted offset over the gain must
+        # meet the null read at test_out. A hung co-simulation must fail here, not stall CI.
+        out = self.make("testmode", f"SEED={OFFSET_SEED}", timeout=300)
         readings = [line.split() for line in out.splitlines() if line.startswith(("outp ", "outn "))]
         self.assertEqual([row[:2] for row in readings], [["outp", "1010_1001"], ["outn", "1010_1010"]])
         for row in readings:
@@ -147,7 +151,17 @@ class MakeTargets(unittest.TestCase):
             self.assertGreater(reading, 30, row)
             self.assertLess(abs(reading - normal), 0.2, row)
             self.assertLess(abs(error), 2, row)
-        self.assertIn("output offset", out)
+
+        number = r"(-?\d+\.\d+)"
+        output = re.search(rf"output offset {number} mV", out)
+        offset = re.search(rf"input-referred shorted offset: {number} mV over .* gain of {number} dB", out)
+        null = re.search(rf"drive mode null: test_in at {number} mV", out)
+        total = re.search(rf"null plus input-referred offset: {number} mV, within the tolerance of {number} mV", out)
+        self.assertTrue(output and offset and null and total, out)
+        self.assertGreaterEqual(abs(float(offset.group(1))), 0.5, f"seed {OFFSET_SEED} lost its offset\n{out}")
+        self.assertAlmostEqual(float(offset.group(1)), float(output.group(1)) / 10 ** (float(offset.group(2)) / 20),
+                               delta=2e-4)
+        self.assertAlmostEqual(float(null.group(1)), -float(offset.group(1)), delta=float(total.group(2)))
 
 
 class RootFiles(unittest.TestCase):
