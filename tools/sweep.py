@@ -41,6 +41,7 @@ BLOCKS = {
     "testpath": (*signoff_bench("testpath"), {"error_pct": "zero"}),
     "inswitch": ("benches/blocks/inswitch.sp", None, {"ron_bridge_ohm": "high", "bbm_ns": "low"}),
     "outmux": ("benches/blocks/outmux.sp", None, {"ron_outp_ohm": "high", "ron_outn_ohm": "high"}),
+    "outmux_switching": ("benches/blocks/outmux_switching.sp", None, {"overlap_ns": "high", "gap_ns": "low"}),
 }
 DEVICES = {
     "devices": ("benches/devices.sp", None, {
