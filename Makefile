@@ -13,7 +13,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-CELLS := fg_core fg_inswitch fg_outmux
+CELLS := fg_core fg_inswitch fg_outmux fg_servo
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lvs/fg_core.spice
 CONTROLLER := build/fg_testctl.vvp
 IVERILOG ?= /usr/local/bin/iverilog

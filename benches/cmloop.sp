@@ -2,6 +2,7 @@ common-mode loop gain by Tian's method, with and without the pad on either outpu
 
 .include build/netlist/fg_inswitch.spice
 .include build/netlist/fg_outmux.spice
+.include build/netlist/fg_servo.spice
 .include netlist/first_gauge.spice
 .include benches/open_chain.spice
 .include benches/bridge.spice
@@ -9,7 +10,7 @@ common-mode loop gain by Tian's method, with and without the pad on either outpu
 .include benches/static_mode.spice
 
 xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out
-+ sel_bridge sel_short sel_drive sel_outp sel_outn en vbn vbn_loop first_gauge_open
++ sel_bridge sel_short sel_drive sel_outp sel_outn en servo_en vbn vbn_loop first_gauge_open
 
 vtian vbn vbn_loop dc 0 ac 1
 itian 0 vbn_loop dc 0 ac 0

@@ -2,7 +2,7 @@ gain of the preamp core alone at 22.5 kHz
 
 .include build/netlist/lvs/fg_core.spice
 
-xcore vdda 0 inp inn outp outn iref en fg_core
+xcore vdda 0 inp inn outp outn iref en vbp fg_core
 
 * supply, enable and reference
 vdda vdda 0 {vdd}

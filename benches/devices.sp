@@ -2,6 +2,7 @@ device figures of the core: tail headroom, gm of the pair and loads, noise share
 
 .include build/netlist/fg_inswitch.spice
 .include build/netlist/fg_outmux.spice
+.include build/netlist/fg_servo.spice
 .include netlist/first_gauge.spice
 .include benches/open_chain.spice
 .include benches/bridge.spice
@@ -10,7 +11,7 @@ device figures of the core: tail headroom, gm of the pair and loads, noise share
 
 * The extracted core renumbers its devices, so these probes need the schematic subcells.
 xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out
-+ sel_bridge sel_short sel_drive sel_outp sel_outn en vbn vbn_loop first_gauge_open
++ sel_bridge sel_short sel_drive sel_outp sel_outn en servo_en vbn vbn_loop first_gauge_open
 vclose vbn vbn_loop 0
 .options sparse
 
@@ -18,6 +19,7 @@ vclose vbn vbn_loop 0
 set num_threads=1
 alterparam bridge_noisy=0
 reset
+optran 0 1 0 1u 1m 20u
 op
 let vsd5 = v(vdda) - v(xfg.xamp.tail)
 let vdsat5 = abs(@m.xfg.xamp.xm5.msky130_fd_pr__pfet_01v8[vdsat])

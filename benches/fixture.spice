@@ -1,5 +1,5 @@
 * Bench fixture: supplies, bridge, reference, tester pad and loads
-.param bridge_noisy=1
+.param bridge_noisy=1 bridge_offset=0
 .param power_up=0 ramp_time=10u
 .param excitation=1.2
 .param field_tone=0 test_level={excitation/2} test_tone=0 tone_delay=0
@@ -11,7 +11,8 @@ vddd vddd 0 dc {vddd} pwl(0 {vddd*(1-power_up)} {ramp_time} {vddd})
 
 * sensor
 vexc exc 0 {excitation}
-vemf emf 0 dc 0 ac 1 sin(0 {field_tone} 22.5k)
+* bridge_offset is a DC offset of the bridge's EMF, so all four arms share it.
+vemf emf 0 dc {bridge_offset} ac 1 sin({bridge_offset} {field_tone} 22.5k)
 xbridge exc emf bridge_p bridge_n 0 bridge noisy={bridge_noisy}
 
 * enable through 1 kOhm, changing from enable_start to enable_final at enable_time
@@ -19,6 +20,11 @@ ven en_drive 0 dc {enable_final*vddd}
 + pwl(0 {enable_start*vddd*(1-power_up)} {ramp_time} {enable_start*vddd}
 + {enable_time} {enable_start*vddd} {enable_time+10n} {enable_final*vddd})
 ren en_drive en 1k
+
+* servo_en through 1 kOhm, low unless a bench sets servo_on; every locked row runs with it low
+.param servo_on=0
+vservo servo_drive 0 dc {servo_on*vddd} pwl(0 {servo_on*vddd*(1-power_up)} {ramp_time} {servo_on*vddd})
+rservo servo_drive servo_en 1k
 
 * 10 uA reference drawn out of iref
 * The chip's reference is off while en is low, so this one follows en.

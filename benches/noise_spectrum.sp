@@ -2,6 +2,7 @@ input-referred noise spectrum and device shares, core from its schematic subcell
 
 .include build/netlist/fg_inswitch.spice
 .include build/netlist/fg_outmux.spice
+.include build/netlist/fg_servo.spice
 .include netlist/first_gauge.spice
 .include benches/open_chain.spice
 .include benches/bridge.spice
@@ -10,7 +11,7 @@ input-referred noise spectrum and device shares, core from its schematic subcell
 
 * The shares probe devices by name, so the core is built from its schematic subcells.
 xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out
-+ sel_bridge sel_short sel_drive sel_outp sel_outn en vbn vbn_loop first_gauge_open
++ sel_bridge sel_short sel_drive sel_outp sel_outn en servo_en vbn vbn_loop first_gauge_open
 vclose vbn vbn_loop 0
 .options sparse
 
@@ -20,6 +21,8 @@ set wr_singlescale
 set wr_vecnames
 alterparam bridge_noisy=0
 reset
+optran 0 1 0 1u 1m 20u
+op
 noise v(outp,outn) vemf dec 10 100 1meg 1
 setplot noise1
 let gain = onoise_spectrum/inoise_spectrum
@@ -37,9 +40,21 @@ let loads = sqrt(loads)/gain
 let switches = sqrt(switches)/gain
 wrdata noise_spectrum.txt total pair loads switches
 
-* spot figure to check the sweep against
+* spot figure to check the sweep against, from its own reset and operating point, printed only
+* when the noise's own gain agrees with the ac gain within 1 % (with fg_servo in the netlist
+* ngspice has solved a second .noise in a stale pivot order)
+reset
+optran 0 1 0 1u 1m 20u
+op
+ac lin 1 22.5k 22.5k
+let gain_ac = mag(v(outp) - v(outn))
+set gain_ac_value = "$&gain_ac"
 noise v(outp,outn) vemf lin 1 22.5k 22.5k
-let vn_nv = inoise_spectrum*1e9
-echo "vn_nv = $&vn_nv"
+let gain_error = abs(onoise_spectrum/inoise_spectrum/$gain_ac_value - 1)
+echo "noise_gain_error = $&gain_error"
+if gain_error < 0.01
+  let vn_nv = inoise_spectrum*1e9
+  echo "vn_nv = $&vn_nv"
+end
 .endc
 .end

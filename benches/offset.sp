@@ -3,13 +3,14 @@ input-referred offset: the bridge EMF that nulls the output
 .include build/netlist/fg_core.spice
 .include build/netlist/fg_inswitch.spice
 .include build/netlist/fg_outmux.spice
+.include build/netlist/fg_servo.spice
 .include netlist/first_gauge.spice
 .include benches/bridge.spice
 .include benches/fixture.spice
 .include benches/static_mode.spice
 
 xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out
-+ sel_bridge sel_short sel_drive sel_outp sel_outn en first_gauge
++ sel_bridge sel_short sel_drive sel_outp sel_outn en servo_en first_gauge
 
 .control
 set num_threads=1

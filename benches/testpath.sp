@@ -3,6 +3,7 @@ test mode through the controller: output offset, null, and each mux channel agai
 .include build/netlist/fg_core.spice
 .include build/netlist/fg_inswitch.spice
 .include build/netlist/fg_outmux.spice
+.include build/netlist/fg_servo.spice
 .include netlist/first_gauge.spice
 .include benches/bridge.spice
 .include benches/fixture.spice
@@ -10,7 +11,7 @@ test mode through the controller: output offset, null, and each mux channel agai
 .include benches/tester.spice
 
 xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out
-+ sel_bridge sel_short sel_drive sel_outp sel_outn en first_gauge
++ sel_bridge sel_short sel_drive sel_outp sel_outn en servo_en first_gauge
 
 .model fg_testctl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/fg_testctl.vvp"]
 xctl vddd 0 test_clk test_data test_load rst_n sel_bridge sel_short sel_drive sel_outp sel_outn

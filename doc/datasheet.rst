@@ -38,6 +38,9 @@ Pins
    * - en
      - logic input
      - high (vddd level) for operation, low for power-down
+   * - servo_en
+     - logic input
+     - high (vddd level) for the offset servo in normal mode; held low by a keeper while vddd ramps
    * - test_in
      - analog input
      - test-input pad (drive mode)
@@ -55,15 +58,19 @@ Normal operation
 ----------------
 After reset the bridge is connected to the inputs and the mux is off. The outputs carry the bridge signal, amplified by gm1 (rds1 // rds3 // Rs) with the pair's transconductance gm1 and the output resistances of the pair, the loads and the common-mode sense resistors in parallel. The -3 dB bandwidth is 0.6 to 0.8 MHz with 2 pF loads (``make datasheet``, core extracted), so the 22.5 kHz carrier of the bridge sits well inside the band. Each output should see no more than 2 pF. The amplifier needs no clock in normal mode, and the controller's pins can stay low.
 
-The outputs' common mode follows vdda: 0.45 V at 1.62 V and 0.55 V at 1.98 V. A bridge offset is amplified with the signal, so the next stage should take it out.
+The outputs' common mode follows vdda: 0.45 V at 1.62 V and 0.55 V at 1.98 V. With servo_en low a bridge offset is amplified with the signal: the gain at 22.5 kHz falls 1 dB at 1.87 mV of DC bridge offset at tt (benches/input_range.sp, both signs).
+
+Offset servo
+------------
+With servo_en high, en high and the bridge connected, fg_servo integrates outp - outn and steers a push-pull current into inp and inn (what one input gets, the other gives), so a DC bridge offset is cancelled ahead of the pair. -50 and +50 mV of offset leave the 22.5 kHz gain within 0.15 dB of its zero-offset value at every corner, at least 35.9 dB (ss_hot); the gain falls 1 dB at 55 mV at tt. The loop's high-pass corner is at most 464 Hz (ff_cold). The servo adds 3.1 to 3.7 nV/rtHz of noise at zero offset (6.86 nV/rtHz in all at ff_hot) and much more with 50 mV of offset (up to 23.6 nV/rtHz at ff_cold), and it settles to 1 mV of outp - outn in 2.5 to 5.6 ms from power-up or from short mode. With 50 mV of offset the vdda current is 443 uA at tt. In short and drive mode, and with en low, the servo is off and its integrator is reset. Figures from ``signoff run signoff/preamp.toml`` (servo rows), fg_servo from its schematic.
 
 Power-down
 ----------
-en is a vddd-level input; vddd may sit up to 0.36 V under vdda, and en drives only NMOS gates and one inverter on vdda. With en low, a series switch opens the iref pin, the tail's gate is pulled to vdda, the loads' gate vbn and the sense node are pulled to vss, and the vcm_ref divider is cut from vdda, so the tail, the error amplifier, the loads and the divider draw nothing. The outputs then sit at vss through the sense resistors (within 1 mV of it in the standby run), and the chip's reference should be off too. The standby current is at most 77 nA (ff_hot) and 0.77 nA at tt, from the standby row of ``signoff run signoff/preamp.toml`` at the five corners, core extracted. These rows, wakeup and psrr_filtered are the project's own, beyond the specification, and are not in the table of the specification's rows below.
+en is a vddd-level input; vddd may sit up to 0.36 V under vdda, and en drives only NMOS gates and one inverter on vdda. With en low, a series switch opens the iref pin, the tail's gate is pulled to vdda, the loads' gate vbn and the sense node are pulled to vss, and the vcm_ref divider is cut from vdda, so the tail, the error amplifier, the loads and the divider draw nothing. The outputs then sit at vss through the sense resistors (within 1 mV of it in the standby run), and the chip's reference should be off too. The standby current is at most 151 nA (ff_hot) and 1.35 nA at tt, from the standby row of ``signoff run signoff/preamp.toml`` at the five corners, core extracted. These rows, wakeup and psrr_filtered are the project's own, beyond the specification, and are not in the table of the specification's rows below.
 
-When en rises, a start-up timer (a 0.98 pF capacitor charged at about 30 nA) holds the vcm_ref filter's resistor shorted for 14 to 29 us (wakeup bench with the schematic core at tt, ss_cold and ff_hot), so the filter's 4.3 pF follows the divider at once; the outputs' common mode then settles within 10 mV in at most 25.0 us (tt; wakeup row of the same run at the five corners). The same timer runs at power-up when en is already high.
+When en rises, a start-up timer (a 0.98 pF capacitor charged at about 30 nA) holds the vcm_ref filter's resistor shorted for 14 to 29 us (wakeup bench with the schematic core at tt, ss_cold and ff_hot), so the filter's 4.3 pF follows the divider at once; the outputs' common mode then settles within 10 mV in at most 25.1 us (ss_cold; wakeup row of the same run at the five corners). The same timer runs at power-up when en is already high.
 
-The vcm_ref filter (9.6 MOhm and 4.3 pF at tt, a 3.9 kHz pole at tt and 5.2 kHz at ff_cold from an .ac run of the filter alone) keeps supply ripple at the carrier off the reference, so the differential PSRR at 22.5 kHz reads 89.6 dB on the worst of 40 mismatch samples, core extracted (psrr_filtered row of the same run); at DC the common mode still follows vdda.
+The vcm_ref filter (9.6 MOhm and 4.3 pF at tt, a 3.9 kHz pole at tt and 5.2 kHz at ff_cold from an .ac run of the filter alone) keeps supply ripple at the carrier off the reference, so the differential PSRR at 22.5 kHz reads 92.5 dB on the worst of 40 mismatch samples, core extracted (psrr_filtered row of the same run); at DC the common mode still follows vdda.
 
 Test modes
 ----------
@@ -159,6 +166,10 @@ Input-referred noise with the share of each device group, bridge resistors noise
    :alt: offset histogram of the mismatch run
 
 Input-referred offset of the 40 fixed-seed mismatch samples at tt, core extracted.
+
+.. image:: datasheet_servo.png
+
+Gain at 22.5 kHz against DC bridge offset at the five corners, servo off and on, core extracted, from ``make datasheet`` (benches/servo_sweep.sp).
 
 .. image:: datasheet_cmloop.png
    :alt: common-mode loop gain and phase

@@ -300,3 +300,31 @@ Failures met while adding the en input, the vcm_ref filter and its start-up bypa
 *CR1 and CR2 floating.* After the MIM band moved up, the vss band under it stayed at a fixed height and no longer crossed the two capacitors' bottom-plate stubs; lvs reported two unmatched bottom plates and a short vcm_ref. The band now sits at a fixed depth below the MIM band's top edge.
 
 *Start-up at 165 us at ss_cold.* With en high from power-up, the start-up timer ran during the 10 us supply ramp. Its bypass switch MBY is an NMOS that needs about 1.2 V of vdda at ss_cold to conduct, and CT (0.52 pF) had already passed the inverter's threshold by then, so the bypass was never on once vtap had settled; vcm_ref then charged through 9.6 MOhm. CT is now 0.98 pF and the ramp's inverter has its threshold raised (MI3P 0.84/0.5, MI3N 0.42/2). Start-up at ss_cold reads 15.9 us with the core extracted (tools/sim.py benches/chain.sp --corner ss_cold with the extraction swapped in).
+
+Offset servo
+------------
+Failures met while building fg_servo, the servo_en pin and the servo benches. Figures are from ``tools/sim.py`` runs at the corner named, with fg_core extracted unless said otherwise, and from ``signoff run signoff/preamp.toml``.
+
+*The idle servo loaded the inputs.* With servo_en low the first cell's tail switch was open, but the steer pair's sources floated, so the pair conducted from inp through both arms to inn: the bridge signal at inp read 0.456 of the EMF's half instead of 0.5, and the servo-off gain fell to 83.9 from 92. Series switches (MGFA, MGFB, gated by act) now part the pair from inp and inn when the servo is off, and the servo-off gain is the gain without the servo (92.0 at tt).
+
+*The mid reference's noise went straight into the steer.* With the integrating capacitor from vi to vss, the noise of the mid reference vm (4 uA into 115 kOhm, with vbp's noise on it) sat on one gate of the steer pair only: 56 nV/rtHz at tt with the servo on. The capacitor now runs from vi to vm, so vi follows vm above the loop's corner and vm's noise moves both gates alike: 9.0 nV/rtHz, and 6.2 once the sinks and the integrator's output currents were cut (below).
+
+*Sink flicker.* The first sinks (21/2 um at 25 uA) gave 2.66 nV/rtHz each at the input, nearly all flicker. They are 84/8 um now, 0.95 nV/rtHz each.
+
+*Integrator noise.* The linear path's output devices, at a few tenths of a nA into 14.8 pF, still put 1.2 nV/rtHz on the input through their shot noise, since above the loop's corner vi's noise reaches the steer unfiltered. Two 0.42/20 um tail devices in series halve the path's current, and the boost path (below) is off near balance.
+
+*Noise with 50 mV of offset.* With the steer unbalanced, the tail's current noise reaches one input more than the other, and the tail mirrors vbp, which carries the thermal noise of the core's 100 kOhm RF (41 nV/rtHz) and its bias diode MB's: in the noise runs' listing these two lead with 50 mV of offset. Three attempts, all at tt with the servo on and 50 mV of offset: one tail in the middle of two arms, 18.4 nV/rtHz; a tail on each side with a resistor between the sources, 17.7 nV/rtHz; the tail's gate taken from vbp through a pseudo-resistor (two back-to-back diode-connected PMOS) into 7.4 pF, where junction leakage beat the pseudo-resistor's femtoamps and held the gate within 0.1 V of vdda in the operating point, so the tail was off. With an ideal noiseless filter in its place, run only as a check on an earlier version of the cell, it read 8.3 nV/rtHz, the tail's own noise at 55 uA then leading. The cell keeps the single tail (800/4 um, for its flicker): 14.8 nV/rtHz at tt and 23.6 at ff_cold. A quieter steer needs a bias that neither mirrors vbp nor rides on a floating node, and more current than the 450 uA row leaves, so the row stays in signoff/pending with its best figure.
+
+*Slow recovery from saturation.* A linear integrator of the planned 45 Hz slews vi at Gm times the saturated outp - outn (about 0.5 V), so recovery from power-up with 50 mV of offset took 7.4 ms at tt. A boost path now adds a second degenerated pair whose drains each feed a threshold sink; only the current above the threshold reaches vi, unattenuated, so beyond about 0.1 V of outp - outn vi slews at up to 20 V/ms and near balance the boost is off. The threshold first shared one degeneration resistor between two sinks and the sink diode, came out three times too high, and never let the boost conduct; it now has its own diode fed from vbp (MTHD 5/4 um, 25 % above the boost pair's quiescent side current).
+
+*Settling, three attempts.* Threshold 0.53 uA: 4.6 ms at tt. Threshold 0.46 uA: 0.49 ms at tt, but at ff_cold the residual outp - outn of -42 mV at -50 mV of offset sat inside the boost's range, and the small-signal corner read 4 kHz. Threshold 0.50 uA: corner at most 464 Hz, settling 2.4 to 5.56 ms, over 5 ms at ss_cold and ss_hot, where the loop's corner with 50 mV of offset falls to 77 to 133 Hz: the main gain A0 is lowest there, and the steer's transconductance falls as its pair unbalances. The row stays in signoff/pending with its best figure.
+
+*An offset that the transient did not see.* ``alter vemf dc`` changed the operating point but not the transient, which takes the sine's offset. The fixture's bridge_offset now sets both the DC value and the sine's offset of the one EMF source.
+
+*Wrong operating points.* ngspice's Newton start and gmin stepping found states with outp - outn at -0.5 or -0.93 V and the loop pinned, which no power-up transient reaches. The servo benches now take a transient operating point (``optran 1 1 1 1u 10m 20u``) with nodesets at the integrator's reset level and the output common mode; tt, ss_hot and ff_cold then agree with the settling bench.
+
+*.noise solved another circuit.* With fg_servo in the netlist (servo off), the noise row read 865 nV/rtHz at ss_cold and the model's noise run a gain of 0.004 for 92: ngspice solved .noise in a stale pivot order. Each noise run now starts from a reset and a stepped operating point after an ac run at the same points, and its figure is printed (benches) or accepted (fg/blocks.py) only when the noise analysis's own gain agrees with the ac gain within 1 %.
+
+*Timestep too small.* The testpath bench aborted at 60.9 us at tt and at 0.5 us at ss_hot ("timestep too small", vdda's branch), with the servo off. Runs with the servo's device groups removed in turn (logic, mid reference, steer, sinks, integrator, boost, capacitor) found it in the sink group, and within it in the sink diode MNB at 12/8 um with its off switch; at 6/4 um the testpath bench runs at tt, ss_hot and ff_hot. The sinks stay at 84/8 um; RNB against RSP sets their ratio.
+
+*PSRR with the servo off.* The first signoff run with fg_servo read 77.4 dB on the worst mismatch sample of the psrr_filtered row: the idle pair's drains floated on their junctions to the n-well at vdda and coupled into inp and inn through the series switches. MCFA and MCFB hold those drains at vss while act is low; the row's worst sample now reads 92.5 dB.

@@ -5,7 +5,7 @@ The plan was reviewed before circuit work by reading the specification and the p
 
 Cases 15 to 23 come from a review of the first circuit and of the plan for the drawn core, the model and the controller. 15 and 16 were found by typing the make targets as the specification writes them, 17 by reading the cmloop bench, 18 to 22 by a reviewer with no part in the plan (18 shown with the node renaming of an extracted run, 20 with small d_cosim decks in ngspice 45), and 23 by running ``make test`` on a fresh clone.
 
-Cases 24 to 37 come from a review of the whole built IP and of the plan for power-down, the reference filter and the offset servo. Cases 24, 25, 27, 28, 32, 33, 36 and 37 are fixed in the circuit and the redrawn core below; cases 26, 29, 30, 31, 34 and 35 belong to the offset servo and the test path, which are not built yet, and are not entered here.
+Cases 24 to 37 come from a review of the whole built IP and of the plan for power-down, the reference filter and the offset servo. Cases 24, 25, 27, 28, 32, 33, 36 and 37 are fixed in the circuit and the redrawn core below; cases 26, 29, 30, 31, 34 and 35 belong to the offset servo and the test path, and are entered with the runs that cover them (figures from ``signoff run signoff/preamp.toml`` with fg_core extracted and fg_servo from its schematic).
 
 .. list-table::
    :header-rows: 1
@@ -141,6 +141,11 @@ Cases 24 to 37 come from a review of the whole built IP and of the plan for powe
      - moderate
      - vcm_ref low-passed: 9.6 MOhm of 2 kOhm/sq poly and 4.3 pF of MIM, 3.9 kHz at tt. 89.6 dB on the worst of 40 samples, core extracted (the goal of 90 dB is not reached).
      - psrr_filtered row (at least 85 dB, 40 samples) and the psrr stretch row in ``signoff run signoff/preamp.toml``
+   * - 26
+     - A DC bridge offset of 1.37 mV at ss_hot (2.08 mV at tt) cost 1 dB of gain, and 2.45 mV took it under 34 dB: the loads leave saturation. The compass reports about 50 mV of bridge offset.
+     - serious
+     - Offset servo mode (fg_servo, servo_en pin): an integrator senses outp and outn at its gates and steers a push-pull current into inp and inn. With it on, -50 and +50 mV leave the 22.5 kHz gain within 0.08 dB of its zero-offset value at every corner. With it off, the input range is 1.87 mV at tt (benches/input_range.sp).
+     - servo_gain and servo_gain_change rows at every corner; the servo_polarity fault; ``make model`` prints the input range with the servo off and on
    * - 27
      - fg_core was 54,627 um2, 41 % of it without devices.
      - moderate
@@ -151,6 +156,21 @@ Cases 24 to 37 come from a review of the whole built IP and of the plan for powe
      - minor
      - Loads as 4 units a side, B A A B over A B B A with a dummy at each row end; CCP, CSP and CR2 are CCN, CSN and CR1 turned sideways; outp and outn risers mirror each other. Extracted coupling to vbn: outp 192.9 fF, outn 192.4 fF.
      - tests/test_wireloads.py reads build/extracted/fg_core.spice and holds the two within 1 %
+   * - 29
+     - The testpath null compared outp with outn, nodes a tester cannot reach, and the offsets printed by ``make testmode`` were checked by nothing.
+     - moderate
+     - The null reads test_out only, through the mux, each channel against a stored level, with an up and a down ramp averaged so that the pad's lag cancels. ``make testmode`` prints the shorted offset over the pads' gain beside the null.
+     - testpath_gain row; tests/test_runs.py runs ``make testmode`` on mismatch seed 161 and holds the two within the tolerance it states
+   * - 30
+     - The mux made before it broke: on outp to outn both gates drove more than 0.35 V for 0.03 to 0.06 ns.
+     - minor
+     - fg_outmux has weak-on, strong-off gate drivers as fg_inswitch has.
+     - tests/test_outmux_switching.py: a break-before-make transient at ss_cold and ff_hot in which the two gates never drive together
+   * - 31
+     - While vddd ramped through 0.3 to 0.74 V the five selects floated up together, to 0.46 V at ss_cold.
+     - minor
+     - Weak pull-downs, each kept by its own inverter, hold the selects (fg_inswitch, fg_outmux) and servo_en (fg_servo) low while vddd ramps.
+     - the chain bench prints select_ramp_max_v, the highest select level during the supply ramp, at every corner
    * - 32
      - The inp and inn bands were fed from one end.
      - minor
@@ -161,6 +181,16 @@ Cases 24 to 37 come from a review of the whole built IP and of the plan for powe
      - serious
      - en input: a transmission gate opens the iref pin, MPU pulls vbp to vdda, MVN and MVS pull vbn and vcm_sense to vss, MDS cuts the divider from vdda; the bench fixture gates its reference with en. Standby at most 77 nA (ff_hot), 0.77 nA at tt.
      - standby row at every corner; every locked row is measured with en high
+   * - 34
+     - A class-B steer puts its whole current into one input: in short mode a 6 mV offset lifts the inputs 119 mV through vtref, and a normal-to-short change at 50 uA lifts them 299 mV, which puts M5 in triode at ss_cold.
+     - serious
+     - Push-pull steer: a PMOS pair sources the tail into inp and inn and two NMOS sinks draw half of it each back out, so the net current into the bridge is the tail less the sinks, not the steer. The servo acts in normal mode only: with sel_bridge, servo_en or en low its tail, sinks and integrator are off, series switches part the pair from inp and inn, and the integrator is reset to its mid level.
+     - servo_settle row (with 1 ms of short mode between two normal records); every locked row runs with servo_en low
+   * - 35
+     - The plan counted the lever as 1 kOhm, but pushing one side and pulling the other makes it 2 kOhm: loop gain 9, corner 990 Hz.
+     - moderate
+     - Integrator of about 1.4 nS into 14.8 pF, set by 6 MOhm of degeneration and a 100:1 current attenuation rather than by a starved tail, with a boost path that slews the integrator at up to 20 V/ms beyond 0.1 V of outp - outn. The corner is at most 464 Hz (ff_cold) at 0, -50 and +50 mV.
+     - servo_corner row at every corner; servo_settle row (pending, see signoff/pending); the model's corner against the transistors' in ``make model``
    * - 36
      - A 50,000 um2 core could not hold the filter: its MIM over field alone is 4,900 um2.
      - moderate

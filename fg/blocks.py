@@ -1,6 +1,7 @@
 """Block runs of the model: the chain's devices by model and terminal nets, and one ngspice run of them."""
 import dataclasses
 import os
+import math
 import pathlib
 import re
 import subprocess
@@ -221,9 +222,10 @@ def resistor_parts(path, device):
 
 
 def operating_queries(chain):
+    # The loads' vds and vdsat give the output swing of the servo-off input range.
     queries = []
     for group, instance, quantities in ((chain.pair, chain.core, ("gm", "gds", "id")),
-                                        (chain.loads, chain.core, ("gm", "gds", "id")),
+                                        (chain.loads, chain.core, ("gm", "gds", "id", "vds", "vdsat")),
                                         (chain.switches, chain.inswitch, ("gm", "gds"))):
         for members in group.values():
             for device in members:
@@ -240,15 +242,29 @@ def deck(chain, header, netlists, queries):
     lines = ["model block runs: operating point and noise of the chain",
              *[f".include {pathlib.Path(path).resolve()}" for path in includes],
              "xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out",
-             "+ sel_bridge sel_short sel_drive sel_outp sel_outn en first_gauge",
+             "+ sel_bridge sel_short sel_drive sel_outp sel_outn en servo_en first_gauge",
              # KLU breaks .noise, so this deck keeps the sparse solver.
              ".options sparse", ".control", "set num_threads=1", "set filetype=ascii", "op"]
     lines += [f"print {query}" for query in queries]
-    lines += [f"noise v(outp,outn) vemf dec {POINTS_PER_DECADE} {SWEEP[0]:g} {SWEEP[1]:g} 1",
-              "setplot noise1", "write sweep.raw",
-              "alterparam bridge_noisy=0", "reset",
-              f"noise v(outp,outn) vemf lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}",
-              "setplot noise3",
+    # Each noise run starts from a reset and a stepped operating point after an ac run of the
+    # same points, and the deck prints how far the noise's own gain is from the ac gain: with
+    # fg_servo in the netlist ngspice has solved .noise in a stale pivot order (a gain of
+    # 0.004 for 92). noise_gain_agrees() refuses the run when either is over 1 %.
+    sweep = f"dec {POINTS_PER_DECADE} {SWEEP[0]:g} {SWEEP[1]:g}"
+    spot = f"lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}"
+    lines += ["reset", "optran 0 1 0 1u 1m 20u", "op", f"ac {sweep}",
+              "let sweep_gain_ac = mag(v(outp) - v(outn))", "set ac_plot = $curplot",
+              f"noise v(outp,outn) vemf {sweep} 1",
+              # with a summary the noise run leaves its integrated plot current, after its spectra
+              "setplot previous",
+              "let sweep_gain_error = vecmax(abs(onoise_spectrum/inoise_spectrum/{$ac_plot}.sweep_gain_ac - 1))",
+              'echo "reference_sweep_gain_error = $&sweep_gain_error"',
+              "write sweep.raw",
+              "alterparam bridge_noisy=0", "reset", "optran 0 1 0 1u 1m 20u", "op", f"ac {spot}",
+              "let spot_gain_ac = mag(v(outp) - v(outn))", "set ac_plot = $curplot",
+              f"noise v(outp,outn) vemf {spot}",
+              "let spot_gain_error = abs(onoise_spectrum/inoise_spectrum/{$ac_plot}.spot_gain_ac - 1)",
+              'echo "reference_spot_gain_error = $&spot_gain_error"',
               'echo "reference_inoise = $&inoise_spectrum"',
               'echo "reference_onoise = $&onoise_spectrum"',
               ".endc", ".end"]
@@ -371,5 +387,16 @@ def run(chain, header, netlists, folder):
     (folder / "model.sp").write_text(deck(chain, header, netlists, queries))
     (folder / "sweep.raw").unlink(missing_ok=True)
     log = ngspice("model.sp", folder)
-    values = printed_values(log, queries + ["reference_inoise", "reference_onoise"])
+    values = printed_values(log, queries + ["reference_sweep_gain_error", "reference_spot_gain_error",
+                                            "reference_inoise", "reference_onoise"])
+    noise_gain_agrees(values)
     return values, read_raw(folder / "sweep.raw")
+
+
+def noise_gain_agrees(values, tolerance=0.01):
+    """Refuse noise runs whose own gain (onoise / inoise) is off the ac gain by more than tolerance."""
+    for name in ("reference_sweep_gain_error", "reference_spot_gain_error"):
+        error = values[name]
+        if not math.isfinite(error) or error > tolerance:
+            raise BlockError(f"{name} is {error:g}: the noise analysis solved a different circuit "
+                             f"than the ac run")

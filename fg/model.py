@@ -5,12 +5,13 @@ import dataclasses
 import math
 import os
 import pathlib
+import re
 import sys
 import tomllib
 
 import numpy as np
 
-from fg import blocks
+from fg import blocks, runs
 from fg.blocks import BlockError
 
 BOLTZMANN = 1.380649e-23
@@ -125,6 +126,50 @@ def nemi(p, low=BAND[0], high=BAND[1]):
     terms = noise_terms(p).values()
     white = p.four_kt * p.bridge_resistance + sum(term[0] for term in terms)
     return math.sqrt(band_power(white, [term[1] for term in terms], low, high)) / SENSITIVITY
+
+
+# offset servo
+
+def servo_corner(a0, lever, gf, gm_over_c):
+    """High-pass corner of the servo loop, fc = A0 Rlever Gf (Gm/C) / (2 pi), in Hz.
+
+    The loop gain A0 Rlever Gf Gm / (j 2 pi f C) is one at fc: the chain's gain, the
+    bridge's differential resistance against the steered current, the steer's
+    transconductance (a side, per volt of vi - vm) and the integrator's Gm / C.
+    """
+    return a0 * lever * gf * gm_over_c / (2 * math.pi)
+
+
+def highpass(frequency, corner):
+    """First-order high-pass factor jf / (fc + jf), complex, applied to the gain."""
+    return 1j * frequency / (corner + 1j * frequency)
+
+
+def servo_noise(current_density, source_resistance):
+    """Differential input noise of two uncorrelated steer currents, sqrt(2) i R.
+
+    Each side's current noise i (A/rtHz) flows into that side's source resistance R.
+    """
+    return math.sqrt(2) * current_density * source_resistance
+
+
+def input_range(swing, a0):
+    """Servo off: the bridge offset that uses up the differential output swing, swing / A0.
+
+    With the loads' headroom as the swing this is an upper bound: the gain falls 1 dB
+    before a load leaves saturation.
+    """
+    return swing / a0
+
+
+def servo_range(tail_current, source_resistance, range_off):
+    """Servo on: the offset it cancels, tail R + range_off.
+
+    The whole tail steered to one side sources tail / 2 into it above the sinks' half
+    tail and leaves the other side sunk by tail / 2: tail / 2 R a side, tail R
+    differential. The amplifier itself still takes range_off on top.
+    """
+    return tail_current * source_resistance + range_off
 
 
 # fits
@@ -322,6 +367,246 @@ def offset(p, chain, values, header, folder):
     return coefficients, 3 * sigma
 
 
+# servo runs
+
+SERVO_HZ = 5e3  # Gm / C and Gf: well above the loop's corner, well below the chain's poles
+SERVO_GATES = ("vi", "vm")  # the integrator's output and its mid reference, the steer pair's gates
+STEER_PROBES = {"inp": "steer_p", "inn": "steer_n"}
+SERVO_VALUE = re.compile(r"^(servo_\w+) = (\S+)$")
+STEP_START = ["reset", "optran 0 1 0 1u 1m 20u", "op"]
+EXTRACTED_SWAP = "build/netlist/fg_core.spice=build/extracted/fg_core.spice"
+
+
+@dataclasses.dataclass
+class Servo:
+    """Servo parameters at one corner and zero bridge offset; A0 and the swing with the servo off."""
+    a0: float
+    gm_over_c: float
+    gf: float
+    tail: float
+    steer_noise: float
+    side_noise: float
+    swing: float
+
+
+def steer_tail(devices):
+    """The steer's tail: the pfet whose drain feeds, through one resistor each, the pair gated by vi and vm."""
+    pair = [device for device in devices
+            if device.kind.startswith("pfet") and len(device.nets) == 4 and device.nets[1] in SERVO_GATES]
+    if sorted(device.nets[1] for device in pair) != sorted(SERVO_GATES):
+        raise ModelError("fg_servo: no single steer pair gated by vi and vm")
+    sources = {device.nets[2] for device in pair}
+    tails = set()
+    for device in devices:
+        if device.kind.startswith("res") and len(set(device.nets[:2]) & sources) == 1:
+            tails |= set(device.nets[:2]) - sources
+    found = [device for device in devices
+             if device.kind.startswith("pfet") and len(device.nets) == 4 and device.nets[0] in tails]
+    if len(tails) != 1 or len(found) != 1:
+        raise ModelError("fg_servo: no single tail device above the steer pair's resistors")
+    return found[0]
+
+
+def probed_top(top_text, ports, top="first_gauge"):
+    """The top netlist with a 0 V source in each of the servo's steer outputs and a 1 V/A probe of it.
+
+    v(steer_p) inside the top is the current the servo sources into inp, v(steer_n) into inn.
+    """
+    lines, inside, probed = [], False, 0
+    for line in blocks.logical_lines(top_text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1] == top
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and len(words) > len(ports) + 1 and \
+                words[len(ports) + 1].lower() == "fg_servo":
+            extra = []
+            for port, probe in STEER_PROBES.items():
+                if port not in ports:
+                    raise ModelError(f"fg_servo has no port {port}")
+                net = words[ports.index(port) + 1]
+                words[ports.index(port) + 1] = f"{net}_{probe}"
+                extra += [f"v{probe} {net}_{probe} {net} 0", f"h{probe} {probe} 0 v{probe} 1"]
+            lines += [" ".join(words), *extra]
+            probed += 1
+            continue
+        lines.append(line)
+    if probed != 1:
+        raise ModelError(f"the top instantiates fg_servo {probed} times, not once")
+    return "\n".join(lines) + "\n"
+
+
+def servo_deck(header, netlists, top, instance, queries, tail_query):
+    """Servo off: the operating point and A0; servo on: Gm / C, Gf, the tail and each side's steer noise."""
+    includes = [header, *netlists, top, blocks.ROOT / "benches" / "bridge.spice",
+                blocks.ROOT / "benches" / "fixture.spice", blocks.ROOT / "benches" / "static_mode.spice"]
+    vi, vm = (f"v(xfg.{instance}.{node})" for node in SERVO_GATES)
+    steer_p, steer_n = (f"v(xfg.{probe})" for probe in STEER_PROBES.values())
+    lines = ["model servo runs: the chain with the servo off and on, its steer outputs probed",
+             *[f".include {pathlib.Path(path).resolve()}" for path in includes],
+             "xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out",
+             "+ sel_bridge sel_short sel_drive sel_outp sel_outn en servo_en first_gauge",
+             # KLU breaks .noise, so this deck keeps the sparse solver. Each ac and noise pair
+             # starts from a reset and a stepped operating point: the servo's integrator sits
+             # on nA, where a plain Newton start can land on a wrong state.
+             ".options sparse", ".control", "set num_threads=1",
+             "alterparam bridge_noisy=0", "alterparam bridge_offset=0", "alterparam servo_on=0", *STEP_START,
+             *[f"print {query}" for query in queries],
+             f"ac lin 1 {blocks.SIGNAL_HZ:g} {blocks.SIGNAL_HZ:g}",
+             "let servo_a0 = mag(v(outp) - v(outn))", 'echo "servo_a0 = $&servo_a0"',
+             "alterparam servo_on=1", *STEP_START, f"print {tail_query}",
+             f"ac lin 1 {SERVO_HZ:g} {SERVO_HZ:g}",
+             "let servo_vout = mag(v(outp) - v(outn))", f"let servo_vc = mag({vi} - {vm})",
+             f"let servo_steer = mag({steer_p} - {steer_n}) / 2",
+             *[f'echo "{name} = $&{name}"' for name in ("servo_vout", "servo_vc", "servo_steer")]]
+    # noise outputs: each side's steer current and their difference (1 V/A)
+    outputs = {"p": (steer_p, steer_p), "n": (steer_n, steer_n),
+               "d": (f"{steer_p[:-1]},{steer_n[2:]}", f"{steer_p} - {steer_n}")}
+    for side, (output, expression) in outputs.items():
+        lines += [*STEP_START, f"ac lin 1 {blocks.SIGNAL_HZ:g} {blocks.SIGNAL_HZ:g}",
+                  f"let servo_gain_{side} = mag({expression})",
+                  f'echo "servo_gain_{side} = $&servo_gain_{side}"',
+                  f"noise {output} vemf lin 1 {blocks.SIGNAL_HZ:g} {blocks.SIGNAL_HZ:g} 1",
+                  f"let servo_noise_{side} = onoise_spectrum",
+                  f"let servo_noise_gain_{side} = onoise_spectrum / inoise_spectrum",
+                  f'echo "servo_noise_{side} = $&servo_noise_{side}"',
+                  f'echo "servo_noise_gain_{side} = $&servo_noise_gain_{side}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+SERVO_NAMES = ("servo_a0", "servo_vout", "servo_vc", "servo_steer",
+               *[f"servo_{name}_{side}" for name in ("gain", "noise", "noise_gain") for side in "pnd"])
+
+
+def servo_values(log, names=SERVO_NAMES):
+    """Each `servo_name = number` echoed; a missing, garbled or non-finite one raises."""
+    found = {}
+    for line in log.splitlines():
+        match = SERVO_VALUE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"garbled servo value: {line.strip()}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"servo run printed no {', '.join(missing)}")
+    bad = [name for name, value in found.items() if not math.isfinite(value)]
+    if bad:
+        raise ModelError(f"servo run printed non-finite {', '.join(bad)}")
+    return found
+
+
+def load_swing(values, chain):
+    """Differential output swing, 2 min(vds - vdsat) over the load devices.
+
+    One output falls by its load's vds - vdsat before that load leaves saturation, while
+    the other rises by as much.
+    The extraction may name either channel end the drain, so vds counts by its magnitude.
+    """
+    margins = [abs(values[f"@{blocks.mosfet(chain.path(chain.core, device), device)}[vds]"])
+               - abs(values[f"@{blocks.mosfet(chain.path(chain.core, device), device)}[vdsat]"])
+               for members in chain.loads.values() for device in members]
+    return 2 * min(margins)
+
+
+def servo_fit(values, echoed, chain, tail_query):
+    """Servo parameters from the servo run's printed values.
+
+    Gm / C = 2 pi f0 |vi - vm| / |outp - outn| and Gf = |i(inp) - i(inn)| / 2 / |vi - vm| at f0.
+    The steer noise is the density a side of two uncorrelated currents with the measured
+    difference, i(inp - inn) / sqrt(2): noise common to both sides (the tail's, the sinks'
+    shared bias) never reaches the differential input. side_noise is the rms of each side's
+    whole density. Each noise run's own gain must meet its ac gain within 1 %.
+    """
+    for side in "pnd":
+        error = abs(echoed[f"servo_noise_gain_{side}"] / echoed[f"servo_gain_{side}"] - 1)
+        if not error < 0.01:
+            raise ModelError(f"steer noise run {side}: its gain is {error:.2%} off the ac gain")
+    servo = Servo(a0=echoed["servo_a0"],
+                  gm_over_c=2 * math.pi * SERVO_HZ * echoed["servo_vc"] / echoed["servo_vout"],
+                  gf=echoed["servo_steer"] / echoed["servo_vc"],
+                  tail=abs(values[tail_query]),
+                  steer_noise=echoed["servo_noise_d"] / math.sqrt(2),
+                  side_noise=math.sqrt((echoed["servo_noise_p"] ** 2 + echoed["servo_noise_n"] ** 2) / 2),
+                  swing=load_swing(values, chain))
+    for name, value in dataclasses.asdict(servo).items():
+        if not (math.isfinite(value) and value > 0):
+            raise ModelError(f"servo {name} is {value}, not a positive number")
+    return servo
+
+
+def servo_model(header, netlists, folder):
+    """One ngspice run of the chain at the header's corner: the servo's parameters, each measured."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = "\n".join(pathlib.Path(path).read_text() for path in netlists)
+    top_text = blocks.TOP.read_text()
+    chain = blocks.find_chain(netlist_text, top_text)
+    cells = blocks.subcircuits(netlist_text)
+    instance = blocks.instance_names(top_text).get("fg_servo")
+    if "fg_servo" not in cells or not instance:
+        raise ModelError("no fg_servo in the netlists or in the top")
+    ports, devices = cells["fg_servo"]
+    tail = steer_tail(devices)
+    tail_query = f"@{blocks.mosfet(chain.path(instance, tail), tail)}[id]"
+    queries = blocks.operating_queries(chain)
+    top = folder / "top_probed.spice"
+    top.write_text(probed_top(top_text, ports))
+    (folder / "servo.sp").write_text(servo_deck(header, netlists, top, instance, queries, tail_query))
+    try:
+        log = blocks.ngspice("servo.sp", folder)
+        values = blocks.printed_values(log, [*queries, tail_query])
+    except BlockError as error:
+        raise ModelError(f"servo run: {error}") from None
+    bad = [query for query, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise ModelError(f"servo run: non-finite {bad[0]}")
+    return servo_fit(values, servo_values(log), chain, tail_query)
+
+
+def servo_transistors(folder, corner="tt"):
+    """The transistors' figures from the benches, with the extracted core: corner, noise share, input ranges."""
+    folder = pathlib.Path(folder)
+    try:
+        corners = runs.simulate("benches/servo_range.sp", ["servo_corner_hz"], corner=corner,
+                                swaps=[EXTRACTED_SWAP], folder=folder / "servo_range", every=True)
+        share = runs.simulate("benches/servo_noise.sp", ["servo_share_nv"], corner=corner,
+                              swaps=[EXTRACTED_SWAP], folder=folder / "servo_noise")
+        ranges = runs.simulate("benches/input_range.sp", ["range_off_mv", "range_on_mv"], corner=corner,
+                               swaps=[EXTRACTED_SWAP], folder=folder / "input_range")
+    except runs.RunError as error:
+        raise ModelError(str(error)) from None
+    # servo_range prints the zero-offset corner first
+    return {"corner": corners["servo_corner_hz"][0], "share": share["servo_share_nv"] * 1e-9,
+            "range_off": ranges["range_off_mv"] * 1e-3, "range_on": ranges["range_on_mv"] * 1e-3}
+
+
+def describe_servo(servo, lever, transistors):
+    """The servo's model figures beside the transistors'; lever is the bridge's differential resistance."""
+    corner = servo_corner(servo.a0, lever, servo.gf, servo.gm_over_c)
+    # swing / A0 is an upper bound: the gain falls 1 dB before a load leaves saturation.
+    range_off = input_range(servo.swing, servo.a0)
+    range_on = servo_range(servo.tail, lever / 2, range_off)
+    drop = abs(highpass(blocks.SIGNAL_HZ, corner)) - 1
+    return "\n".join([
+        f"  A0 {servo.a0:.2f}, Gm/C {servo.gm_over_c:.4g} /s at {SERVO_HZ / 1e3:g} kHz, "
+        f"Gf {servo.gf * 1e6:.2f} uA/V a side, tail {servo.tail * 1e6:.2f} uA, "
+        f"steer noise {servo.steer_noise * 1e12:.3f} pA/rtHz a side differential "
+        f"({servo.side_noise * 1e12:.2f} pA/rtHz a side in all), load swing {servo.swing * 1e3:.0f} mV, "
+        f"lever {lever:.0f} Ohm",
+        f"  high-pass corner: model {corner:.1f} Hz, transistors {transistors['corner']:.1f} Hz; "
+        f"model gain at 22.5 kHz {100 * drop:+.4f} %",
+        f"  servo noise share at 22.5 kHz: model {servo_noise(servo.steer_noise, lever / 2) * 1e9:.3f} nV/rtHz, "
+        f"transistors {transistors['share'] * 1e9:.3f} nV/rtHz",
+        f"  input range: servo off model {range_off * 1e3:.2f} mV (swing / A0, an upper bound), "
+        f"transistors {transistors['range_off'] * 1e3:.2f} mV; servo on model {range_on * 1e3:.1f} mV, "
+        f"transistors {transistors['range_on'] * 1e3:.1f} mV"])
+
+
 def describe(p, transistors, transistor_gain):
     terms = noise_terms(p)
     lines = [f"  gm1 {p.gm1 * 1e3:.3f} mS, gm3 {p.gm3 * 1e3:.3f} mS, rds1 {p.rds1 / 1e3:.1f} kOhm, "
@@ -368,14 +653,15 @@ def report(samples_path, folder):
     header.write_text(sim.header(entry, entry["vdd"], entry["temp"], 0))
     netlists = [blocks.ROOT / "build" / "extracted" / "fg_core.spice",
                 blocks.ROOT / "build" / "netlist" / "fg_inswitch.spice",
-                blocks.ROOT / "build" / "netlist" / "fg_outmux.spice"]
+                blocks.ROOT / "build" / "netlist" / "fg_outmux.spice",
+                blocks.ROOT / "build" / "netlist" / "fg_servo.spice"]
     p, transistors, transistor_gain, chain, values = model_run(header, netlists, folder,
                                                                entry["temp"] + ZERO_CELSIUS)
     mismatch_header = folder / "mismatch_header.spice"
     mismatch_header.write_text(sim.header(entry, entry["vdd"], entry["temp"], 1))
     coefficients, offset_3sigma = offset(p, chain, values, mismatch_header, folder)
 
-    print("model at tt, fg_core extracted, fg_inswitch and fg_outmux schematic")
+    print("model at tt, fg_core extracted, fg_inswitch, fg_outmux and fg_servo schematic")
     print(describe(p, transistors, transistor_gain))
     error = percent_error(input_noise(p, blocks.SIGNAL_HZ), transistors)
     print(f"  noise error against the transistors {error:+.3f} %")
@@ -385,6 +671,12 @@ def report(samples_path, folder):
           f"pair {coefficients['pair'] * 1e3:.2f} mV um, loads {coefficients['load'] * 1e3:.2f} mV um; "
           f"input offset 3 sigma {offset_3sigma * 1e3:.3f} mV")
     print(f"NEMI over {BAND[0] / 1e3:g} to {BAND[1] / 1e3:g} kHz at {SENSITIVITY} Vrms/T: {nemi(p) * 1e6:.3f} uT")
+
+    servo = servo_model(header, netlists, folder / "servo")
+    servo_figures = servo_transistors(folder, "tt")
+    print("offset servo at tt, zero bridge offset: model beside the transistors "
+          "(benches servo_range, servo_noise and input_range, fg_core extracted)")
+    print(describe_servo(servo, p.bridge_resistance, servo_figures))
 
     limits = {row["name"]: row for row in tomllib.loads(sim.LIMITS.read_text())["spec"]}
     gain_min = limits["lowsupply_gain"]["min"]

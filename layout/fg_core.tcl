@@ -529,7 +529,8 @@ foreach {name layer x y} [list \
         outn metal3 -34.14 [expr {$ch_out + 0.4}] \
         outp metal3 34.14 [expr {$ch_out + 0.4}] \
         iref metal2 -103.0 [expr {[lindex [dict get $logic iref] 0] + 0.25}] \
-        en metal2 -103.0 [expr {[lindex [dict get $p_gate en] 0] + 0.3}]] {
+        en metal2 -103.0 [expr {[lindex [dict get $p_gate en] 0] + 0.3}] \
+        vbp metal3 -101.8 [expr {([lindex [dict get $a_gate vbp] 0] + [lindex [dict get $source vbp] 1]) / 2}]] {
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     label $name c $layer
 }

@@ -1,12 +1,14 @@
 * first-gauge analog top
 
 .subckt first_gauge vdda vddd vss bridge_p bridge_n outp outn iref test_in test_out
-+ sel_bridge sel_short sel_drive sel_outp sel_outn en
++ sel_bridge sel_short sel_drive sel_outp sel_outn en servo_en
 
 * blocks
 xinswitch vdda vddd vss bridge_p bridge_n test_in inp inn sel_bridge sel_short sel_drive fg_inswitch
-xcore vdda vss inp inn outp outn iref en fg_core
+xcore vdda vss inp inn outp outn iref en vbp fg_core
 xoutmux vddd vss outp outn test_out sel_outp sel_outn fg_outmux
+* The offset servo senses the outputs and steers inp and inn in normal mode with servo_en high.
+xservo vdda vss outp outn inp inn vbp en servo_en sel_bridge fg_servo
 xwires vss inp inn outp outn test_out iref first_gauge_wires
 
 .ends first_gauge

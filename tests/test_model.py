@@ -96,6 +96,162 @@ class Equations(unittest.TestCase):
         self.assertAlmostEqual(model.pelgrom(10e-3, 2800, 2) * 1e3, 0.1336, places=4)
 
 
+# A steer stage typed in: the pair gated by vi and vm under one tail through a resistor a
+# side, a pfet with its drain on vi that is no tail, and the real fg_servo's ports.
+SERVO_CELL = """\
+.subckt fg_servo vdda vss outp outn inp inn vbp en servo_en sel_bridge
+XMT tf vbp vdda vdda sky130_fd_pr__pfet_01v8 L=4 W=800 nf=40
+XRFA tf sfa vss sky130_fd_pr__res_high_po W=1 L=11
+XRFB tf sfb vss sky130_fd_pr__res_high_po W=1 L=11
+XMFA inp vi sfa vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=16
+XMFB inn vm sfb vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=16
+XMZA vi ya vdda vdda sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1
+XCI1 vi vm sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+.ends
+"""
+
+# What the servo run echoes, typed in: Gm / C = 2 pi 5 kHz x 0.2 / 100 = 62.83 /s,
+# Gf = 20 uA / 0.2 V = 100 uA/V, differential noise 4 pA/rtHz = 2.828 pA/rtHz a side.
+SERVO_LOG = """\
+servo_a0 = 90
+servo_vout = 100
+servo_vc = 0.2
+servo_steer = 2e-05
+servo_gain_p = 3e-06
+servo_gain_n = 3e-06
+servo_gain_d = 6e-06
+servo_noise_p = 1.2e-11
+servo_noise_n = 1.6e-11
+servo_noise_d = 4e-12
+servo_noise_gain_p = 3.01e-06
+servo_noise_gain_n = 2.99e-06
+servo_noise_gain_d = 6e-06
+"""
+
+
+class ServoEquations(unittest.TestCase):
+    def test_corner_by_hand(self):
+        # 100 x 2 kOhm x 50 uA/V x 100 /s = 1000 /s, over 2 pi
+        self.assertAlmostEqual(model.servo_corner(100, 2000, 50e-6, 100), 159.155, places=3)
+
+    def test_highpass_leads_and_falls_to_zero(self):
+        at_corner = model.highpass(200.0, 200.0)
+        self.assertAlmostEqual(at_corner.real, 0.5)
+        self.assertAlmostEqual(at_corner.imag, 0.5)
+        self.assertAlmostEqual(abs(model.highpass(2000.0, 200.0)), 0.995037, places=6)
+        self.assertAlmostEqual(abs(model.highpass(0.0, 200.0)), 0.0)
+
+    def test_noise_of_two_uncorrelated_sides(self):
+        # sqrt(2) x 2.5 pA/rtHz x 1 kOhm
+        self.assertAlmostEqual(model.servo_noise(2.5e-12, 1000) * 1e9, 3.5355, places=4)
+
+    def test_input_range_off(self):
+        self.assertAlmostEqual(model.input_range(0.4, 100) * 1e3, 4.0)
+
+    def test_input_range_on(self):
+        # 60 uA steered whole: 30 uA a side into 1 kOhm, 60 mV differential, plus 2 mV
+        self.assertAlmostEqual(model.servo_range(60e-6, 1000, 2e-3) * 1e3, 62.0)
+
+
+class ServoRuns(unittest.TestCase):
+    def cell(self, text=SERVO_CELL):
+        return blocks.subcircuits(text)["fg_servo"]
+
+    def test_tail_by_topology(self):
+        self.assertEqual(model.steer_tail(self.cell()[1]).name, "xmt")
+
+    def test_no_pair_or_tail_fails(self):
+        for text in (SERVO_CELL.replace("inn vm sfb", "inn vq sfb"), SERVO_CELL.replace("XMT tf", "XMT tq")):
+            with self.subTest(text=text), self.assertRaises(ModelError):
+                model.steer_tail(self.cell(text)[1])
+
+    def test_probed_top(self):
+        top = model.probed_top(blocks.TOP.read_text(), self.cell()[0])
+        servo = [line.split() for line in top.splitlines() if line.split()[-1] == "fg_servo"]
+        self.assertEqual(servo[0][5:7], ["inp_steer_p", "inn_steer_n"])
+        # current from the servo's port into the input net reads positive
+        self.assertIn("vsteer_p inp_steer_p inp 0", top)
+        self.assertIn("hsteer_n steer_n 0 vsteer_n 1", top)
+        self.assertEqual(sum(line.startswith("xinswitch") and "inp inn" in line for line in top.splitlines()), 1)
+
+    def test_top_without_one_servo_fails(self):
+        text = blocks.TOP.read_text()
+        line = next(line for line in text.splitlines() if line.endswith("fg_servo"))
+        for changed in (text.replace(line, ""), text.replace(line, line + "\n" + line.replace("xservo", "xtwo"))):
+            with self.assertRaises(ModelError):
+                model.probed_top(changed, self.cell()[0])
+
+    def test_echoed_values(self):
+        self.assertEqual(model.servo_values(SERVO_LOG)["servo_vc"], 0.2)
+        for log in (SERVO_LOG.replace("servo_vc = 0.2\n", ""), SERVO_LOG.replace("= 0.2", "= 0.2x"),
+                    SERVO_LOG.replace("= 0.2", "= nan"), SERVO_LOG.replace("= 0.2", "= ")):
+            with self.subTest(log=log), self.assertRaises(ModelError):
+                model.servo_values(log)
+
+    def values(self, chain, vds=(0.5, -0.45), vdsat=0.3):
+        """Loads at vds 0.5 V on outp and -0.45 V (drain named at the output's far end) on outn."""
+        values = {"@m.xfg.xservo.xmt.msky130_fd_pr__pfet_01v8[id]": -60e-6}
+        for (output, members), drain in zip(chain.loads.items(), vds):
+            for device in members:
+                element = blocks.mosfet(chain.path(chain.core, device), device)
+                values[f"@{element}[vds]"] = drain
+                values[f"@{element}[vdsat]"] = vdsat
+        return values
+
+    def test_fit_by_hand(self):
+        chain = blocks.find_chain((CASES / "model_chain.spice").read_text(), blocks.TOP.read_text())
+        servo = model.servo_fit(self.values(chain), model.servo_values(SERVO_LOG), chain,
+                                "@m.xfg.xservo.xmt.msky130_fd_pr__pfet_01v8[id]")
+        self.assertAlmostEqual(servo.gm_over_c, 62.832, places=3)
+        self.assertAlmostEqual(servo.gf * 1e6, 100.0)
+        self.assertAlmostEqual(servo.tail * 1e6, 60.0)
+        self.assertAlmostEqual(servo.steer_noise * 1e12, 2.8284, places=4)
+        self.assertAlmostEqual(servo.side_noise * 1e12, 14.142, places=3)
+        # 2 x (0.45 - 0.3)
+        self.assertAlmostEqual(servo.swing, 0.3)
+
+    def test_fit_refuses_a_noise_gain_off_the_ac_gain(self):
+        chain = blocks.find_chain((CASES / "model_chain.spice").read_text(), blocks.TOP.read_text())
+        log = SERVO_LOG.replace("servo_noise_gain_d = 6e-06", "servo_noise_gain_d = 6.1e-06")
+        with self.assertRaises(ModelError):
+            model.servo_fit(self.values(chain), model.servo_values(log), chain,
+                            "@m.xfg.xservo.xmt.msky130_fd_pr__pfet_01v8[id]")
+
+    def test_fit_refuses_no_headroom(self):
+        chain = blocks.find_chain((CASES / "model_chain.spice").read_text(), blocks.TOP.read_text())
+        with self.assertRaises(ModelError):
+            model.servo_fit(self.values(chain, vds=(0.5, 0.2)), model.servo_values(SERVO_LOG), chain,
+                            "@m.xfg.xservo.xmt.msky130_fd_pr__pfet_01v8[id]")
+
+    def test_deck_starts_each_noise_run_afresh(self):
+        deck = model.servo_deck("header.spice", ["cells.spice"], "top.spice", "xservo", ["@q[gm]"], "@t[id]")
+        self.assertIn(".options sparse", deck)
+        self.assertIn("set num_threads=1", deck)
+        runs = deck.split("\nnoise ")
+        self.assertEqual(len(runs), 4)
+        for before in runs[:-1]:
+            tail = before.rsplit("optran", 1)[1]
+            self.assertIn("\nop\nac lin 1 22500 22500", tail)
+        self.assertIn("noise v(xfg.steer_p,xfg.steer_n) vemf", deck)
+
+    def test_failed_run_raises(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cell = pathlib.Path(folder) / "servo.spice"
+            cell.write_text(SERVO_CELL)
+            with self.assertRaises(ModelError):
+                model.servo_model(CASES / "no_such_header.spice", [CASES / "model_chain.spice", cell], folder)
+
+    def test_report_lines(self):
+        servo = model.Servo(a0=100, gm_over_c=100, gf=50e-6, tail=60e-6, steer_noise=2.5e-12,
+                            side_noise=1e-11, swing=0.4)
+        text = model.describe_servo(servo, 2000, {"corner": 150.0, "share": 3.4e-9, "range_off": 2e-3,
+                                                  "range_on": 55e-3})
+        self.assertIn("high-pass corner: model 159.2 Hz, transistors 150.0 Hz", text)
+        self.assertIn("model 3.536 nV/rtHz, transistors 3.400 nV/rtHz", text)
+        self.assertIn("input range: servo off model 4.00 mV", text)
+        self.assertIn("servo on model 64.0 mV, transistors 55.0 mV", text)
+
+
 class Band(unittest.TestCase):
     def test_flat_density(self):
         # 10 nV/rtHz over 6 kHz is 774.6 nV rms

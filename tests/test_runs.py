@@ -123,6 +123,8 @@ class MakeTargets(unittest.TestCase):
         self.assertTrue(0.3 < float(nemi.group(1)) < 1.0, out)
         self.assertRegex(out, r"\d+ of 40 samples pass")
         self.assertRegex(out, r"estimated failing fraction \S+, yield")
+        self.assertRegex(out, r"input range: servo off model \S+ mV .*transistors \S+ mV; "
+                              r"servo on model \S+ mV, transistors \S+ mV")
 
     def test_tail_headroom_at_every_corner(self):
         # 1.62 - 0.6 - Vsg1 must leave Vdsat5 + 50 mV at every corner.

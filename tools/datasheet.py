@@ -28,6 +28,8 @@ EXTRACTED_CORE = "build/extracted/fg_core.spice"
 TONE = 22.5e3
 NOISE_CORNERS = ["tt", "ss_hot"]
 DATA = {"benches/ac_sweep.sp": "ac_sweep.txt", "benches/noise_spectrum.sp": "noise_spectrum.txt"}
+SERVO_SWEEP = "benches/servo_sweep.sp"
+SERVO_NAMES = ["sweep_servo", "sweep_offset_v", "sweep_gain_db"]
 SIZE = (6.4, 4.2)
 DPI = 100
 
@@ -52,6 +54,12 @@ def sweep_jobs(corners):
     jobs += [{"deck": "benches/noise_spectrum.sp", "names": ["vn_nv"], "corner": corner,
               "folder": WORK / f"noise_{corner}"} for corner in NOISE_CORNERS]
     return jobs
+
+
+def servo_jobs(corners):
+    return [{"deck": SERVO_SWEEP, "names": SERVO_NAMES, "corner": corner, "every": True,
+             "swaps": [f"{SCHEMATIC_CORE}={EXTRACTED_CORE}"], "folder": WORK / f"servo_{corner}"}
+            for corner in corners]
 
 
 # plots
@@ -178,6 +186,31 @@ def cmloop_plot(spec, values):
     save(figure, "datasheet_cmloop.png")
 
 
+def servo_plot(corners, results, spec):
+    """Gain at 22.5 kHz against bridge offset, servo off and on, from servo_sweep.sp at each corner."""
+    figure, panels = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for corner, result in zip(corners, results):
+        mode, offset, gain = (np.array(result[name]) for name in SERVO_NAMES)
+        if not len(mode) == len(offset) == len(gain):
+            raise DatasheetError(f"servo sweep at {corner}: {len(mode)} modes, {len(offset)} offsets, "
+                                 f"{len(gain)} gains")
+        for axes, servo in zip(panels, (0, 1)):
+            chosen = mode == servo
+            if not np.any(chosen):
+                raise DatasheetError(f"servo sweep at {corner}: no point with the servo {'on' if servo else 'off'}")
+            axes.plot(offset[chosen] * 1e3, gain[chosen], marker=".", label=corner)
+    for axes, title in zip(panels, ("servo off", "servo on")):
+        axes.axhline(spec["min"], color="red", linestyle="--", linewidth=1, label=f"limit {spec['min']:g} dB")
+        axes.set_title(title, fontsize=9)
+        axes.set_xlabel("bridge offset (mV)")
+        axes.grid(True, alpha=0.3)
+    panels[0].set_ylabel("gain at 22.5 kHz (dB)")
+    panels[1].legend(fontsize=8, loc="lower center")
+    figure.suptitle("Gain against DC bridge offset, core extracted", fontsize=11)
+    figure.tight_layout()
+    save(figure, "datasheet_servo.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table-only", action="store_true", help="write the table and skip the sweeps and plots")
@@ -193,11 +226,13 @@ def main():
         corners, specs = limits()
         values = datasheet.read_values(SIGNOFF / "spec" / "values.csv")
         jobs = sweep_jobs(corners)
+        servo = servo_jobs(corners)
 
         # Data files left by an earlier run would stand in for a sweep that failed.
         for job in jobs:
             (job["folder"] / DATA[job["deck"]]).unlink(missing_ok=True)
-        results = run_all(jobs)
+        results = run_all(jobs + servo)
+        servo_results, results = results[len(jobs):], results[:len(jobs)]
         gain = {job["corner"]: result["gain_db"] for job, result in zip(jobs, results) if "gain_db" in result}
         spot = {job["corner"]: result["vn_nv"] for job, result in zip(jobs, results) if "vn_nv" in result}
 
@@ -205,6 +240,7 @@ def main():
         noise_plot(spot)
         offset_plot(specs["offset"], values)
         cmloop_plot(specs["cm_phase_margin"], values)
+        servo_plot(corners, servo_results, specs["gain"])
     except (DatasheetError, MeasureError, RunError, OSError) as error:
         sys.exit(f"datasheet: {error}")
     return 0

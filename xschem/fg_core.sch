@@ -13,6 +13,7 @@ C {opin.sym} 0 -120 0 0 {name=p5 lab=outp}
 C {opin.sym} 0 -90 0 0 {name=p6 lab=outn}
 C {iopin.sym} 0 -60 0 0 {name=p7 lab=iref}
 C {ipin.sym} 0 -30 0 0 {name=p8 lab=en}
+C {opin.sym} 0 0 0 0 {name=p9 lab=vbp}
 
 C {fg_bias.sym} 200 0 0 0 {name=xbias}
 C {lab_pin.sym} 120 0 0 0 {name=l1 lab=vdda}

@@ -1,6 +1,6 @@
 # first-gauge
 
-first-gauge is a low-noise preamplifier for the 2 kOhm piezoresistive Wheatstone bridge of a two-axis MEMS compass, on SKY130. It is a single-stage, open-loop, fully differential PMOS pair (pfet_01v8_lvt) on long nfet_01v8 loads, with a continuous-time common-mode loop that holds the outputs at vdda x 5/18 (0.5 V at 1.8 V). The pair is sized so that its own thermal noise, and not a second stage, sets the noise, as in Low noise CMOS amplifier for a piezoresistive magnetic field sensor, Section III. Input switches and an output mux give production test access through one test-input pad and one test-output pad. An en input powers the core down to under 0.1 uA at tt.
+first-gauge is a low-noise preamplifier for the 2 kOhm piezoresistive Wheatstone bridge of a two-axis MEMS compass, on SKY130. It is a single-stage, open-loop, fully differential PMOS pair (pfet_01v8_lvt) on long nfet_01v8 loads, with a continuous-time common-mode loop that holds the outputs at vdda x 5/18 (0.5 V at 1.8 V). The pair is sized so that its own thermal noise, and not a second stage, sets the noise, as in Low noise CMOS amplifier for a piezoresistive magnetic field sensor, Section III. Input switches and an output mux give production test access through one test-input pad and one test-output pad. An en input powers the core down to under 0.1 uA at tt. An offset servo mode (servo_en) cancels up to 50 mV of DC bridge offset ahead of the pair, so a real bridge's offset does not saturate the outputs.
 
 The whole chain exists as transistors. The core (input pair, common-mode loop and bias) is drawn in Magic, and every row of the whole chain is judged at every corner with the core extracted and the switches and mux as schematics. The test controller fg_testctl is synthesisable SystemVerilog, routed by the stock OpenROAD flow, and runs inside the whole-circuit benches through ngspice's d_cosim with Icarus. A Python model of gain, offset and noise is fitted from block runs at each corner.
 
@@ -21,41 +21,60 @@ bridge_n ----| S_bn ---+--> inn ------------------------|----->| fg_cmfb: Rs//Cs
 test_clk  --+     |                                            outn --[TG]--+-- test_out pad (10 pF)      fg_outmux      |
 test_data --+-> fg_testctl (SystemVerilog, vddd) ------------------------> sel_outp sel_outn
 test_load --+   rst_n
+
+fg_servo (servo_en, normal mode only): senses outp and outn at its gates, integrates the
+difference on 14.8 pF, and steers a push-pull current into inp and inn (PMOS pair sources
+about 60 uA, NMOS sinks draw half of it each back), so what one input gets the other gives.
 ```
 
 ## Results
 
-Every figure below was made by `signoff run signoff/preamp.toml` on this tree, with fg_core simulated from its extraction and fg_inswitch and fg_outmux from their schematics with estimated wire loads. The test path and the whole chain run with fg_testctl's RTL in the transient through d_cosim. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). The two model rows come from the model, which is fitted at each corner from its own runs of the chain and compared with the same runs' transistors. The logic and flow rows run once, with no SPICE corner. Both configurations end SIGNOFF PASS. doc/datasheet.rst gives the same rows in one generated table.
+Every figure below was made by `signoff run signoff/preamp.toml` on this tree, with fg_core simulated from its extraction and fg_inswitch, fg_outmux and fg_servo from their schematics with estimated wire loads; every locked row runs with servo_en low. The test path and the whole chain run with fg_testctl's RTL in the transient through d_cosim. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). The two model rows come from the model, which is fitted at each corner from its own runs of the chain and compared with the same runs' transistors. The logic and flow rows run once, with no SPICE corner. signoff/preamp_core.toml ends SIGNOFF PASS; signoff/preamp.toml ends SIGNOFF OPEN, on the two servo rows in signoff/pending. doc/datasheet.rst gives the same rows in one generated table.
 
 | row | limit | worst | where | tt |
 |---|---|---|---|---|
 | differential gain at 22.5 kHz | at least 34 dB | 35.97 dB | ss_hot | 39.28 dB |
 | input-referred noise at 22.5 kHz | at most 7 nV/rtHz | 5.82 nV/rtHz | ff_hot | 5.20 nV/rtHz |
-| offset, mean and 3 sigma of 40 samples | within 6 mV | -0.67 mV | tt | -0.67 mV |
-| gain on every mismatch sample, 1.62 V, -40 C | at least 34 dB | 39.63 dB | ss_cold, 40 samples | |
-| output common mode minus 0.5 V, every sample | within 100 mV | -72.5 mV | ss_cold, 40 samples | |
-| common-mode loop phase margin (2 pF, pad on outp, pad on outn) | at least 55 deg | 78.3 deg | ff_cold | 84.7 deg |
-| gain through the test pads against the normal path, through the controller | within 2 % | -0.16 % | ss_hot | -0.04 % |
+| offset, mean and 3 sigma of 40 samples | within 6 mV | -0.62 mV | tt | -0.62 mV |
+| gain on every mismatch sample, 1.62 V, -40 C | at least 34 dB | 39.69 dB | ss_cold, 40 samples | |
+| output common mode minus 0.5 V, every sample | within 100 mV | -67.3 mV | ss_cold, 40 samples | |
+| common-mode loop phase margin (2 pF, pad on outp, pad on outn) | at least 55 deg | 78.4 deg | ff_cold | 84.7 deg |
+| gain through the test pads against the normal path, through the controller | within 2 % | -0.07 % | ss_cold | -0.06 % |
 | supply current, normal mode | at most 450 uA | 374.1 uA | tt | 374.1 uA |
 | whole chain from power-up, 50 uT tone, controller in reset then idle | at least 34 dB | 35.96 dB | ss_hot | 39.28 dB |
-| start-up to 10 mV of the final output common mode | at most 100 us | 15.7 us | ss_cold | 15.6 us |
+| start-up to 10 mV of the final output common mode | at most 100 us | 19.1 us | ss_cold | 12.7 us |
 | model input noise at 22.5 kHz against the transistors | within 10 % | 0.0014 % | tt | 0.0014 % |
 | fg_testctl bench mismatches against its reference model (2161 commands) | 0 | 0 | one run | |
 | fg_testctl outputs X or Z after reset | 0 | 0 | one run | |
 | fg_testctl route violations | 0 | 0 | one run | |
 | fg_testctl setup and hold slack, 5% derate | at least 0 ns | setup 64.9 ns (slow), hold 0.37 ns (fast) | one run of each Liberty corner | |
-| PSRR at 22.5 kHz, worst of 40 samples (stretch) | at least 70 dB | 89.6 dB | tt | 89.6 dB |
+| PSRR at 22.5 kHz, worst of 40 samples (stretch) | at least 70 dB | 92.5 dB | tt | 92.5 dB |
 | model NEMI over 19.5 to 25.5 kHz, bridge and amplifier (stretch) | at most 1 uT | 0.707 uT | tt | 0.707 uT |
 
 Three rows are the project's own, beyond the specification, in signoff/preamp.toml beside the locked include; they gate like the others:
 
 | row | limit | worst | where | tt |
 |---|---|---|---|---|
-| vdda current with en low, settled (standby) | at most 1000 nA | 77.0 nA | ff_hot | 0.77 nA |
-| en rising to the output common mode within 10 mV of final (wakeup) | at most 100 us | 25.0 us | tt | 25.0 us |
-| PSRR at 22.5 kHz with the vcm_ref filter, worst of 40 samples (psrr_filtered) | at least 85 dB | 89.6 dB | tt | 89.6 dB |
+| vdda current with en low, settled (standby) | at most 1000 nA | 151.1 nA | ff_hot | 1.35 nA |
+| en rising to the output common mode within 10 mV of final (wakeup) | at most 100 us | 25.1 us | ss_cold | 18.4 us |
+| PSRR at 22.5 kHz with the vcm_ref filter, worst of 40 samples (psrr_filtered) | at least 85 dB | 92.5 dB | tt | 92.5 dB |
 
-The goals were 0.1 uA of standby at tt (met), 20 us of wake-up (missed at tt, where the common-mode loop overshoots by just over 10 mV some 25 us after en rises) and 90 dB of PSRR (missed by 0.4 dB).
+The goals were 0.1 uA of standby at tt (met: 1.35 nA; at ff_hot it reads 151 nA, up from 77 nA before fg_servo joined), 20 us of wake-up (missed at ss_cold, 25.1 us) and 90 dB of PSRR (met, 92.5 dB, since the idle servo's pair drains are held at vss).
+
+The offset servo's rows are the project's own too, in the same configuration, measured with servo_en high (benches servo_range, servo_noise and servo_settle); fg_servo is simulated from its schematic:
+
+| row | limit | worst | where | tt |
+|---|---|---|---|---|
+| gain at 22.5 kHz with -50 mV and with +50 mV of bridge offset (servo_gain) | at least 34 dB | 35.91 dB | ss_hot | 39.30 dB |
+| change of that gain from zero offset (servo_gain_change) | at most 1 dB | 0.15 dB | ff_hot | 0.03 dB |
+| high-pass corner of the servo loop at 0, -50 and +50 mV (servo_corner) | at most 500 Hz | 464 Hz | ff_cold | 233 Hz |
+| input noise at 22.5 kHz, servo on, zero offset (servo_noise) | at most 7 nV/rtHz | 6.86 nV/rtHz | ff_hot | 6.20 nV/rtHz |
+| input noise at 22.5 kHz, servo on, 50 mV of offset (servo_noise_offset, pending) | at most 7 nV/rtHz | 23.6 nV/rtHz | ff_cold | 14.8 nV/rtHz |
+| the servo's added noise at zero offset (servo_share, stretch) | at most 1.5 nV/rtHz | 3.67 nV/rtHz | ss_hot | 3.39 nV/rtHz |
+| settling of outp - outn to 1 mV with +-50 mV of offset, from power-up and after 1 ms of short mode (servo_settle, pending) | at most 5 ms | 5.56 ms | ss_hot | 3.91 to 4.35 ms |
+| vdda current with -50 mV and with +50 mV of offset (servo_supply) | at most 450 uA | 443.0 uA | tt | 443.0 uA |
+
+Two rows are missed and stand in `signoff/pending`, each after three recorded attempts (doc/design_notes.rst, Offset servo): the noise with 50 mV of offset, where the unbalanced steer hands the noise of its tail, which mirrors the core's bias, to one input, and the settling at ss_cold and ss_hot, where the loop's corner with 50 mV of offset falls to 77 to 133 Hz. With the servo off, the chain's gain falls 1 dB at 1.87 mV of bridge offset at tt (benches/input_range.sp, both signs; `make model` prints it); with the servo on, at 55 mV.
 
 The binding gain and noise rows, with the core from its schematic beside its extraction, were made by `make layout ext-sim CORNER=<corner>` (the switches and mux are schematics in both):
 
@@ -89,6 +108,15 @@ fg/model.py reads like its equations. The gain is gm1 (rds1 // rds3 // Rs), with
 | input offset, 3 sigma (Pelgrom fit of 100 copies of each unit) | 0.645 mV | 0.67 mV (offset row, 40 samples) |
 | low-supply samples with gain of at least 34 dB and vcm error within 100 mV | | 40 of 40 |
 | low-supply failing fraction, normal fit of the 40 samples | 1.9e-8 | |
+
+The model also carries the offset servo: its high-pass term jf / (fc + jf) in the gain, with fc = A0 x 2 kOhm x Gf x (Gm / C) / 2 pi from the chain's gain, the steer's transconductance and the integrator's Gm / C, each measured in a small ac run; its injected current noise times the source resistance in the noise; and the input range, from the loads' headroom over the gain with the servo off and from the tail steered to one side with it on. `make model` prints each beside the transistors' figure (tt, core extracted):
+
+| figure | model | transistors |
+|---|---|---|
+| servo high-pass corner, zero offset | 217.7 Hz | 233.2 Hz (servo_range) |
+| servo's added noise at 22.5 kHz, zero offset | 3.32 nV/rtHz | 3.39 nV/rtHz (servo_noise) |
+| input range, servo off | 4.02 mV (an upper bound: the gain loses 1 dB before the loads leave saturation) | 1.87 mV (input_range) |
+| input range, servo on | 64.1 mV | 55 mV (input_range, 5 mV steps) |
 
 The normal fit puts the gain at 39.85 dB with a sigma of 0.084 dB, and the common-mode error at -50.2 mV with a sigma of 9.1 mV, 5.5 sigma inside its limit, so the common mode sets the low-supply yield. The two figures are taken as independent.
 
@@ -124,12 +152,23 @@ On a fresh clone, `make test` builds everything from source (netlists, the drawn
 | outp, outn | analog out | 0.5 V common mode at 1.8 V, 2 pF next stage each |
 | iref | bias | 10 uA drawn out of the pin |
 | en | logic in | high (vddd level) for operation, low for power-down |
+| servo_en | logic in | high (vddd level) for the offset servo in normal mode; low in every locked row; held low by a keeper while vddd ramps |
 | test_in | analog in | test-input pad, 50 Ohm tester source |
 | test_out | analog out | test-output pad, 10 pF |
 | sel_bridge, sel_short, sel_drive | logic in | input mode, one-hot, vddd levels, from fg_testctl |
 | sel_outp, sel_outn | logic in | mux channel, both low is off, from fg_testctl |
 
 fg_testctl has the pins test_clk (up to 10 MHz), test_data, test_load and rst_n, all on vddd. doc/datasheet.rst gives its command table.
+
+## Offset servo
+
+fg_servo (xschem/fg_servo.sch) cancels a DC bridge offset ahead of the pair, as the section Offset servo of the plan lays out. Its integrator senses outp and outn at two PMOS gates, with no DC load on the outputs: a pair degenerated by 6 MOhm whose output is attenuated 100 times gives about 1.4 nS into 14.8 pF, and a second, boost pair adds current only beyond about 0.1 V of outp - outn, so the integrator slews at up to 20 V/ms out of saturation and is linear near balance. The integrating capacitor runs from vi to the mid reference vm, so vm's noise moves both gates of the steer alike. The steer is a PMOS pair on vi and vm with one 60 uA tail (800/4 um on vbp, which fg_core now brings out) and two arm resistors; it sources into inp and inn, and two NMOS sinks draw half the tail each back out, so what it adds to one input it takes from the other and no net current flows into the bridge or vtref. In normal mode that current flows through the bridge's 1 kOhm a side: +-25 uA cancel +-50 mV.
+
+The servo acts in normal mode only: with servo_en, en or sel_bridge low, its tail, sinks and integrator are off, series switches part the steer pair from inp and inn, the pair's drains are held at vss, and vi is reset to vm. Every locked row is measured with servo_en low, driven through 1 kOhm like the other logic inputs; a keeper holds it low while vddd ramps. The bench fixture's bridge_offset sets a DC offset on the bridge's one EMF source, so all four arms share it.
+
+A planted fault swaps the integrator's inputs (tests/cases/fault_servo_polarity.patch), which turns the loop positive; the servo_gain row catches it.
+
+![gain against bridge offset](doc/datasheet_servo.png)
 
 ## Power-down
 
@@ -155,6 +194,6 @@ vcm_ref is low-passed (9.6 MOhm of 2 kOhm/sq poly and 4.3 pF of MIM, a 3.9 kHz p
 
 ## Status
 
-Every row of the specification is built and met, and so are the project's own rows for power-down and the filtered PSRR. `signoff/pending` holds one row, `capm.10`, a 'tool:' row: signoff's drc decks lack the kit's MIM rule, and tools/capm10.py, run by `make test`, stands in. CI prints the list on every run. The offset servo mode of the plan is not built yet.
+Every row of the specification is built and met, and so are the project's own rows for power-down and the filtered PSRR, and six of the offset servo's eight. `signoff/pending` holds three rows: `capm.10`, a 'tool:' row (signoff's drc decks lack the kit's MIM rule, and tools/capm10.py, run by `make test`, stands in), and the servo's noise with 50 mV of offset and its settling, each missed after three recorded attempts, with its best figure. CI prints the list on every run, and `signoff run signoff/preamp.toml` ends SIGNOFF OPEN on those two rows. fg_servo, fg_inswitch and fg_outmux are schematics; drawing them is the next step.
 
-Four faults are planted, each a patch that the faults check applies to a copy: the bridge switches drawn at W = 6 um (caught by the noise row, and the model's switch term follows it, see doc/design_notes.rst), the mux's transmission gates driven with the wrong polarity (caught by the gain row), the pair's drains strapped to the wrong outputs in the layout script (caught by lvs), and fg_testctl's bit counter stopping at 8, so a command of 9 bits applies (caught by the logic bench).
+Five faults are planted, each a patch that the faults check applies to a copy: the bridge switches drawn at W = 6 um (caught by the noise row, and the model's switch term follows it, see doc/design_notes.rst), the mux's transmission gates driven with the wrong polarity (caught by the gain row), the pair's drains strapped to the wrong outputs in the layout script (caught by lvs), fg_testctl's bit counter stopping at 8, so a command of 9 bits applies (caught by the logic bench), and the offset servo's integrator inputs swapped (caught by the servo_gain row).
