@@ -144,7 +144,7 @@ Cases 24 to 37 come from a review of the whole built IP and of the plan for powe
    * - 26
      - A DC bridge offset of 1.37 mV at ss_hot (2.08 mV at tt) cost 1 dB of gain, and 2.45 mV took it under 34 dB: the loads leave saturation. The compass reports about 50 mV of bridge offset.
      - serious
-     - Offset servo mode (fg_servo, servo_en pin): an integrator senses outp and outn at its gates and steers a push-pull current into inp and inn. With it on, -50 and +50 mV leave the 22.5 kHz gain within 0.08 dB of its zero-offset value at every corner. With it off, the input range is 1.87 mV at tt (benches/input_range.sp).
+     - Offset servo mode (fg_servo, servo_en pin): an integrator senses outp and outn at its gates and steers a push-pull current into inp and inn. With it on, -50 and +50 mV leave the 22.5 kHz gain within 0.15 dB of its zero-offset value at every corner. With it off, the input range is 1.87 mV at tt (benches/input_range.sp).
      - servo_gain and servo_gain_change rows at every corner; the servo_polarity fault; ``make model`` prints the input range with the servo off and on
    * - 27
      - fg_core was 54,627 um2, 41 % of it without devices.

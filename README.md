@@ -137,7 +137,7 @@ On a fresh clone, `make test` builds everything from source (netlists, the drawn
 | `make testmode` | production test through fg_testctl in one transient with the core extracted: shorts the inputs and prints the output offset read at test_out, nulls test_in in drive mode, drives a tone from test_in and reads each mux channel at test_out against the normal path (`CORNER`, `VDD` and `TEMP` as for `make sim`) |
 | `make logic` | the self-checking bench and the reset test of fg_testctl in Icarus, printing failures and reset_unknowns |
 | `make flow` | the stock OpenROAD flow of fg_testctl on sky130hd into build/flow, printing route violations and the worst setup and hold slack at the slow and fast Liberty corners with a 5% derate |
-| `make model` | the model at tt: NEMI, noise and gain against the transistors, offset, and the low-supply yield from the mismatch samples |
+| `make model` | the model at tt: NEMI, noise and gain against the transistors, offset, the low-supply yield from the mismatch samples, and the offset servo's corner, noise share and the input range with the servo off and on, each beside the transistors' figure |
 | `make layout-png` | renders doc/fg_core_layout.png from the GDS (KLayout, through `PYTHON_EXE`); the PNG is committed with this generator |
 | `make datasheet` | writes every row's worst figure to doc/datasheet_figures.rst from the last `make signoff` run (it fails if there is none) and draws the datasheet plots in doc/; both are committed with their generator |
 | `make test` | netlists every cell, draws and extracts the core, and runs the tests |
