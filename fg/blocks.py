@@ -236,13 +236,21 @@ def operating_queries(chain):
     return queries
 
 
+# the chain as the benches instantiate it
+CHAIN_INSTANCE = ["xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out",
+                  "+ sel_bridge sel_short sel_drive sel_outp sel_outn en servo_en first_gauge"]
+
+
+def chain_includes(header, netlists, top=TOP):
+    """The .include lines of a deck of the chain: header, cells, top and the bench fixture."""
+    paths = [header, *netlists, top, ROOT / "benches" / "bridge.spice", ROOT / "benches" / "fixture.spice",
+             ROOT / "benches" / "static_mode.spice"]
+    return [f".include {pathlib.Path(path).resolve()}" for path in paths]
+
+
 def deck(chain, header, netlists, queries):
-    includes = [header, *netlists, TOP, ROOT / "benches" / "bridge.spice", ROOT / "benches" / "fixture.spice",
-                ROOT / "benches" / "static_mode.spice"]
     lines = ["model block runs: operating point and noise of the chain",
-             *[f".include {pathlib.Path(path).resolve()}" for path in includes],
-             "xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out",
-             "+ sel_bridge sel_short sel_drive sel_outp sel_outn en servo_en first_gauge",
+             *chain_includes(header, netlists), *CHAIN_INSTANCE,
              # KLU breaks .noise, so this deck keeps the sparse solver.
              ".options sparse", ".control", "set num_threads=1", "set filetype=ascii", "op"]
     lines += [f"print {query}" for query in queries]
@@ -330,7 +338,7 @@ def mismatch_run(header, units, folder, copies=MISMATCH_COPIES):
 # ngspice output
 
 PRINTED = re.compile(r"^(@\S+) = (\S+)$")
-ECHOED = re.compile(r"^(reference_\w+) = (\S+)$")
+ECHOED = re.compile(r"^((?:reference|servo)_\w+) = (\S+)$")
 
 
 def printed_values(text, queries):

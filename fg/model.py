@@ -5,7 +5,6 @@ import dataclasses
 import math
 import os
 import pathlib
-import re
 import sys
 import tomllib
 
@@ -372,7 +371,6 @@ def offset(p, chain, values, header, folder):
 SERVO_HZ = 5e3  # Gm / C and Gf: well above the loop's corner, well below the chain's poles
 SERVO_GATES = ("vi", "vm")  # the integrator's output and its mid reference, the steer pair's gates
 STEER_PROBES = {"inp": "steer_p", "inn": "steer_n"}
-SERVO_VALUE = re.compile(r"^(servo_\w+) = (\S+)$")
 STEP_START = ["reset", "optran 0 1 0 1u 1m 20u", "op"]
 EXTRACTED_SWAP = "build/netlist/fg_core.spice=build/extracted/fg_core.spice"
 
@@ -440,14 +438,10 @@ def probed_top(top_text, ports, top="first_gauge"):
 
 def servo_deck(header, netlists, top, instance, queries, tail_query):
     """Servo off: the operating point and A0; servo on: Gm / C, Gf, the tail and each side's steer noise."""
-    includes = [header, *netlists, top, blocks.ROOT / "benches" / "bridge.spice",
-                blocks.ROOT / "benches" / "fixture.spice", blocks.ROOT / "benches" / "static_mode.spice"]
     vi, vm = (f"v(xfg.{instance}.{node})" for node in SERVO_GATES)
     steer_p, steer_n = (f"v(xfg.{probe})" for probe in STEER_PROBES.values())
     lines = ["model servo runs: the chain with the servo off and on, its steer outputs probed",
-             *[f".include {pathlib.Path(path).resolve()}" for path in includes],
-             "xfg vdda vddd 0 bridge_p bridge_n outp outn iref test_in test_out",
-             "+ sel_bridge sel_short sel_drive sel_outp sel_outn en servo_en first_gauge",
+             *blocks.chain_includes(header, netlists, top), *blocks.CHAIN_INSTANCE,
              # KLU breaks .noise, so this deck keeps the sparse solver. Each ac and noise pair
              # starts from a reset and a stepped operating point: the servo's integrator sits
              # on nA, where a plain Newton start can land on a wrong state.
@@ -483,17 +477,10 @@ SERVO_NAMES = ("servo_a0", "servo_vout", "servo_vc", "servo_steer",
 
 def servo_values(log, names=SERVO_NAMES):
     """Each `servo_name = number` echoed; a missing, garbled or non-finite one raises."""
-    found = {}
-    for line in log.splitlines():
-        match = SERVO_VALUE.match(line.strip())
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ModelError(f"garbled servo value: {line.strip()}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ModelError(f"servo run printed no {', '.join(missing)}")
+    try:
+        found = blocks.printed_values(log, list(names))
+    except BlockError as error:
+        raise ModelError(f"servo run: {error}") from None
     bad = [name for name, value in found.items() if not math.isfinite(value)]
     if bad:
         raise ModelError(f"servo run printed non-finite {', '.join(bad)}")
