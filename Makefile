@@ -14,11 +14,14 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CELLS := fg_core fg_inswitch fg_outmux fg_servo
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lvs/fg_core.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/lvs/%.spice)
+# every layout script but the shared procedures draws one cell
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 CONTROLLER := build/fg_testctl.vvp
 IVERILOG ?= /usr/local/bin/iverilog
 WIRES := build/netlist/fg_core_wires.spice
 EXTRACTED := build/extracted/fg_core.spice
+EXTRACTIONS := $(CELLS:%=build/extracted/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
@@ -27,7 +30,7 @@ SIM := $(PYTHON) tools/sim.py $(POINT)
 
 .PHONY: netlist layout layout-png extract ext-sim sim mc model testmode crossings devices datasheet logic flow packages test signoff clean
 
-netlist: $(NETLISTS) $(WIRES) $(CONTROLLER)
+netlist: $(NETLISTS) $(EXTRACTIONS) $(WIRES) $(CONTROLLER)
 
 # The controller runs in ngspice through d_cosim. ngspice's Icarus library reads
 # files of Icarus 13, the one in /usr/local/bin.
@@ -46,22 +49,25 @@ build/netlist/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xs
 	$(XSCHEM) --tcl '$(XSCHEM_TCL); set lvs_ignore 1' -o build/netlist/lvs -N $*.spice $<
 	@test -s $@
 
-# drawn core
-layout: build/layout/fg_core.gds
+# drawn cells
+layout: $(LAYOUTS)
 
-build/layout/fg_core.gds: layout/fg_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	$(MAGIC) layout/fg_core.tcl </dev/null
+	$(MAGIC) $< </dev/null
 	@test -s $@
 
-# The PNG in doc/ is generated here and committed with its generator.
-layout-png: build/layout/fg_core.gds
-	$(KLAYOUT_PYTHON) tools/layout_png.py $< doc/fg_core_layout.png
+# The PNGs in doc/ are generated here and committed with their generator.
+layout-png: $(CELLS:%=build/layout/%.gds)
+	@for cell in $(CELLS); do \
+	  $(KLAYOUT_PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png $$(test $$cell = fg_core && echo 900 || echo 500) || exit 1; \
+	done
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTIONS)
 
-$(EXTRACTED): build/layout/fg_core.gds build/netlist/lvs/fg_core.spice signoff/preamp_core.toml
-	signoff extract signoff/preamp_core.toml fg_core
+# Each drawn leaf is extracted in its own configuration.
+build/extracted/fg_%.spice: build/layout/fg_%.gds build/netlist/lvs/fg_%.spice signoff/preamp_%.toml
+	signoff extract signoff/preamp_$*.toml fg_$*
 	@test -s $@
 
 # The benches that build the core from its subcells take its wire loads from the extraction.
@@ -91,7 +97,7 @@ $(MODEL_SAMPLES): $(NETLISTS) netlist/first_gauge.spice benches/ac.sp $(wildcard
 	@rm -f $@
 	$(PYTHON) tools/mc.py --corner ss_cold --vdd 1.62 --seeds $(SEEDS) --csv $@ || test -s $@
 
-model: netlist $(EXTRACTED) $(MODEL_SAMPLES)
+model: netlist $(EXTRACTIONS) $(MODEL_SAMPLES)
 	@$(PYTHON) -m fg.model --samples $(MODEL_SAMPLES) --dir build/model/tt
 
 crossings: netlist
@@ -122,7 +128,7 @@ test: netlist packages
 
 signoff: netlist
 	signoff run signoff/preamp.toml
-	signoff run signoff/preamp_core.toml
+	@for config in core inswitch outmux servo; do signoff run signoff/preamp_$$config.toml || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 offset servo: input-referred noise at 22.5 kHz with the servo on, at 0 and at 50 mV of bridge offset
 
-.include build/netlist/fg_core.spice
-.include build/netlist/fg_inswitch.spice
-.include build/netlist/fg_outmux.spice
+* The other leaves come from their extractions, so that preamp_servo judges the servo among drawn blocks.
+.include build/extracted/fg_core.spice
+.include build/extracted/fg_inswitch.spice
+.include build/extracted/fg_outmux.spice
 .include build/netlist/fg_servo.spice
 .include netlist/first_gauge.spice
 .include benches/bridge.spice

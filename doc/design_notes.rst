@@ -328,3 +328,61 @@ Failures met while building fg_servo, the servo_en pin and the servo benches. Fi
 *Timestep too small.* The testpath bench aborted at 60.9 us at tt and at 0.5 us at ss_hot ("timestep too small", vdda's branch), with the servo off. Runs with the servo's device groups removed in turn (logic, mid reference, steer, sinks, integrator, boost, capacitor) found it in the sink group, and within it in the sink diode MNB at 12/8 um with its off switch; at 6/4 um the testpath bench runs at tt, ss_hot and ff_hot. The sinks stay at 84/8 um; RNB against RSP sets their ratio.
 
 *PSRR with the servo off.* The first signoff run with fg_servo read 77.4 dB on the worst mismatch sample of the psrr_filtered row: the idle pair's drains floated on their junctions to the n-well at vdda and coupled into inp and inn through the series switches. MCFA and MCFB hold those drains at vss while act is low; the row's worst sample now reads 92.5 dB.
+
+Drawn leaves, en transitions and antennas
+-----------------------------------------
+Failures met while drawing fg_inswitch, fg_outmux and fg_servo, and while mending the core's power-down transitions. Figures are from ``tools/sim.py`` runs at the corner named, with the leaves extracted unless said otherwise, and from ``signoff run`` on each configuration.
+
+*Outputs under vss through an en pulse.* benches/en_pulse.sp holds en low for 1 us after settling. On the core as it was, outp and outn fell to -336 mV at tt (extracted): MVN, 1/0.5 um, took vbn down by 0.88 V in about 0.2 us, and the 1.8 pF Miller capacitors carried the step onto outputs that nothing drove, until the loads' drain junctions clamped them. Two NMOS on enb (MCN and MCP, 1/0.5 um) now hold the outputs at vss while en is low, and MVN is 0.42/4 um, so vbn comes down over about 2 us. With the clamps, MVN at 1/0.5 um still gave -60.9 mV at ss_cold and 0.42/1 um -14.8 mV (schematic core); at 0.42/4 um the lowest output is -5.5 mV at worst (ff_cold) in the signoff run, and the highest stays at least 12 mV under vdda. The clamps sit under CSN and CSP, mirrored, with MVN beside MCN, and their enb band runs under the MIM band on metal2.
+
+*A bench reference that pulled its pin below vss.* The fixture's reference was an ideal 10 uA sink with 10 MOhm across it. We first made it an NMOS mirror (4/4 um) on its own 1.8 V supply, which stops at vss, but the mirror's current noise reached vbp, and through the servo's tail, which mirrors vbp, the input: the servo's zero-offset noise row read 7.12 nV/rtHz at ff_hot against 7, and its 50 mV row 54.8 nV/rtHz at ss_cold. The locked noise row did not move (5.21 nV/rtHz at tt), since in the pair the tail's noise is common mode. The reference's noise is the chip's to set, so the fixture's reference is now a current of 10 uA x (1 - exp(-v(iref) / 25 mV)), gated with en: it cannot pull its pin below vss and makes no noise, as before. On a 1 ms supply ramp with en high, iref never went below vss, the start-up bypass fired (0.98 V at tt and 1.05 V at ss_cold on the ramp inverter's output during the ramp), and the output common mode was within 10 mV of final 35.0 us after the ramp's end at tt and 55.4 us at ss_cold. On the 10 us ramp the startup row reads at most 18.7 us (ss_cold).
+
+*A vdda dip with en held high.* With vdda taken to 0.8 V for 20 us (1 us edges) at 100 us, the output common mode was back within 10 mV of final 123.7 us after the dip at tt and 139.3 us at ss_cold, and 14.9 us at ff_hot. At ff_hot the start-up bypass fires again; at tt and ss_cold it does not, because the timer capacitor only falls to vdda through MT (0.89 V at tt, 0.94 V at ss_cold), which stays above the ramp inverter's threshold once vdda is back. The filter then recharges through 9.6 MOhm. A reset of the timer from vdda needs a level that tells a dip from normal operation, and the vdda domain has none at ss_cold: vbp sits at 0.40 V there in normal operation (0.69 V at tt) and at 0 V in the dip, and an inverter on vdda cannot put its threshold above vdda - |Vtp|, about 0.72 V at ss_cold, against the timer's 0.94 V. The chip's sequencer is expected to pulse en after a brown-out, as it does at power-up (wake-up at most 22.3 us, ss_cold). The item stays in signoff/pending.
+
+*PSRR by path.* The budget comes first, on the circuit before the changes of this section. The worst of 40 samples of the psrr_filtered row, before the changes of this section, was tt sample 2 at 92.47 dB (signal gain 90.6). We gave each PMOS source and n-well on vdda its own supply source in a copy of that run's deck, with the ripple on one at a time; the phasors add up to the total within 1e-4. A transistor's source and its n-well split apart give two large terms that cancel (the tail's source and well are each about 13 times the total), so the budget groups the terms by what the ripple moves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - vdda to outp - outn
+     - PSRR alone
+     - share of the total phasor
+   * - vcm_ref divider (through MDS)
+     - -51.4 dB
+     - 90.5 dB
+     - 105 %
+   * - tail current through vbp (M5 and MB with their wells, CF, the vbp wiring, the servo's wells on vbp, MT, MPU)
+     - -57.5 dB
+     - 96.6 dB
+     - -12 %
+   * - error amplifier's tail M8 with its well
+     - -69.7 dB
+     - 108.8 dB
+     - 12 %
+   * - the rest (enable logic, servo supplies, wiring to outp, outn, vbn, inp, inn)
+     - -79.3 dB
+     - 118.4 dB
+     - -5 %
+
+So the divider through its filter is still the leading path, and the tail current through vbp partly cancels it. With every leaf extracted and the reference below, the worst of the 40 samples reads 93.07 dB (tt, sample 18).
+
+*The filter's resistor in .noise.* res_xhigh_po makes no noise in .noise. We ran the noise bench with a plain resistor of each filter segment's nominal value (2 kOhm/sq) in parallel with the segment, which keeps every device and mismatch draw of the extracted netlist: the input noise rose from 5.25628 to 5.25631 nV/rtHz on the worst PSRR sample (tt, seed 2) and from 5.16102 to 5.16105 on seed 30, a share of 0.02 nV/rtHz; without mismatch it is unchanged (5.20999 at tt, 5.81576 at ff_hot). Replacing the segments instead of adding to them renumbered the mismatch draws of every other device and moved the noise by up to 0.8 nV/rtHz, so that comparison measures nothing.
+
+*Antennas.* The project's own check (tools/antenna.py, the kit's ratios from its Magic technology file, partial model, with diode relief as the kit's technology LEF writes it) read 403 against 400 on the bypass gate band of the core, a metal2 band from the cell's edge to MBY's 1 x 0.15 um gate. Every gate band of the error amplifier's row now ends at its last gate; the worst metal2 ratio on the core is 277.
+
+*Outputs routed unalike.* outn's band in the bottom channel ran 82.6 um and outp's 57 um, and the pair's tail risers crossed outn's bands twice and outp's once: 1069.3 against 1057.1 fF after the clamps were added. The outp band now mirrors the outn band about the centre line, and the tail risers run on across the lower row's outp band: 1065.0 against 1069.4 fF (0.41 %), and 192.86 against 192.37 fF to vbn. RSN and RSP stay mirrored about the centre of the divider between them (x = 22.8 um), since the error amplifier takes the left of the loop band.
+
+*Short gates and the row procedure.* The kit's generator puts the gate contacts of a multi-finger device with L = 0.15 um on both sides and widens the pitch, while the shared ``mos`` procedure expects one side. fg_inswitch and fg_servo draw such devices as single-finger units (``islands`` in fg_inswitch, ``row`` in fg_servo); devices with longer gates still use ``mos``.
+
+*Slow servo extraction.* fg_servo first drew its 2 kOhm/sq resistors as 88 segments of 12.5 um. Each segment is a subcircuit with expressions in the kit's model, and the supply bench took 17.3 s with the servo extracted against 8.1 s with its schematic, and 9.4 s with plain resistors in those segments. RDEG and RB are now 16 and 4 segments of about 53 and 50 um, in a taller resistor row: 10.0 s with the cell as it now stands (39,103 um2, against 30,008 um2 as first drawn).
+
+*The drawn servo's mirrors and references.* The first extraction of fg_servo set the servo loop's corner at 731 Hz at ff_cold, against 398 Hz with its schematic, and vm 25 % high. Two causes. The integrator's 10:1 mirrors were drawn as four 5 um fingers against one 2 um finger, where the schematic has ten 2 um fingers against one: at tens of nA a finger of another width falls in another model bin, and the ratios moved. A single finger of 20 um was worse (960 Hz). The diodes are now ten 2 um fingers each, in a row of their own per type, A B B A. And the kit's poly resistor model adds a head of about 0.7 kOhm to every segment, so RM drawn in ten segments was 7.5 % above the schematic's one (a deck of both, tt), and MM, drawn as two 4 um fingers for one of 8 um, gave 16 % more current. RM and RNB are now two and three segments, and MM one finger. The extracted loop's corner is at most 398.6 Hz (ff_cold), and vm within 1 % of the schematic's.
+
+*Floating integrator sources.* With the servo off, nothing held the integrator pairs' sources sia, sib, ska and skb: RDEG and RB, 88 segments of a voltage-dependent model between nodes that only off transistors touched, gave ngspice singular matrices, and four of the 40 offset samples and the servo_range run at ss_cold ended with "out of range" errors. Four NMOS on actb (0.42/0.15 um) now hold those nodes at vss while the servo is off.
+
+*capm.10 missed a MIM over a whole diffusion.* The own check counted the edges of a layer that straddles a MIM, as the kit's deck writes the rule, so a diffusion under the whole MIM gave no marker. Each overlap now counts too, with known-answer cases of a diffusion under the whole MIM and of two islands under one.
+
+*The servo's injected noise, three attempts.* signoff/preamp_servo.toml judges the drawn servo by its noise at zero offset (the root difference of the chain's input noise with servo_en high and low, bridge noiseless), at most 1.5 nV/rtHz, because that figure and not the correction range (55 mV at tt against 50) is the one with no margin. It reads 3.22 to 3.73 nV/rtHz (ff_hot) with the servo drawn. The noise listing at tt puts 35 % of it in the pair's arms RFA and RFB, 21 % in MFA and MFB, 17 % in the sink resistors, 11 % in the sinks and 11 % in the integrator's output mirrors. Attempts, each on a copy at tt with the range rows rerun: sinks of four times the area with 16 kOhm of degeneration, 3.37 (all range rows met, 0.15 V left across the sinks at ss_hot); then half the sinks' standing current, 3.22, with the inputs 12 mV higher; then the integrator capacitors doubled to 29.6 pF, 2.86 at tt and 3.18 at ss_hot, where settling rose to 5.42 ms (5.00 to 5.08 ms with twice the integrator's Gm and boost). A degenerated pair that steers 25 uA over the 0.31 V that vi can swing has a transconductance near 80 uS, whose thermal noise alone is about 2.3 nV/rtHz at the input, so 1.5 needs a steer with a few uA of standing current at zero offset (class AB) and a faster integrator. The cell keeps its sizes, and the row stays in signoff/pending with its best figure.
+
+*The switch fault moved to its own row.* With the leaves extracted, the planted bridge switches of 6 um (schematic and layout script alike) raise the model's switch term from 0.85 to 2.97 nV/rtHz at tt and from 1.40 to 5.35 at ss_hot (``signoff sim signoff/preamp.toml model`` with and without the patch); the model still matches the transistors. The fault now stands in signoff/preamp_inswitch.toml against the switches' own row of at most 2.0 nV/rtHz, which it breaks whatever the rest of the chain's noise becomes.

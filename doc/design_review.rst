@@ -7,6 +7,8 @@ Cases 15 to 23 come from a review of the first circuit and of the plan for the d
 
 Cases 24 to 37 come from a review of the whole built IP and of the plan for power-down, the reference filter and the offset servo. Cases 24, 25, 27, 28, 32, 33, 36 and 37 are fixed in the circuit and the redrawn core below; cases 26, 29, 30, 31, 34 and 35 belong to the offset servo and the test path, and are entered with the runs that cover them (figures from ``signoff run signoff/preamp.toml`` with fg_core extracted and fg_servo from its schematic).
 
+Cases 38 to 47 come from a review of the mended core and of the plan for the drawn blocks and the macro, and are entered with the runs that cover them: figures from ``signoff run`` on signoff/preamp.toml with every leaf extracted, and on each leaf's own configuration.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -160,7 +162,7 @@ Cases 24 to 37 come from a review of the whole built IP and of the plan for powe
      - The testpath null compared outp with outn, nodes a tester cannot reach, and the offsets printed by ``make testmode`` were checked by nothing.
      - moderate
      - The null reads test_out only, through the mux, each channel against a stored level, with an up and a down ramp averaged so that the pad's lag cancels. ``make testmode`` prints the shorted offset over the pads' gain beside the null.
-     - testpath_gain row; tests/test_runs.py runs ``make testmode`` on mismatch seed 161 and holds the two within the tolerance it states
+     - testpath_gain row; tests/test_runs.py runs ``make testmode`` on mismatch seed 270 and holds the two within the tolerance it states (seed 161, the case before every leaf was extracted, stays as an expected failure: its offset fell to 0.19 mV)
    * - 30
      - The mux made before it broke: on outp to outn both gates drove more than 0.35 V for 0.03 to 0.06 ns.
      - minor
@@ -201,4 +203,53 @@ Cases 24 to 37 come from a review of the whole built IP and of the plan for powe
      - moderate
      - Pole at 3.9 kHz at tt, 5.2 kHz at ff_cold (an .ac run of the filter alone); the divider is off in power-down; a start-up timer shorts the filter resistor for 14 to 29 us after en rises (wakeup bench, schematic core, tt, ss_cold and ff_hot), also at power-up. Start-up at most 15.7 us (ss_cold), wake-up at most 25.0 us (tt).
      - psrr_filtered, startup and wakeup rows at every corner
-
+   * - 38
+     - en low for 1 us, then high: outp and outn fell to -0.35 V at tt and -0.40 V at ss_cold (extracted core), because MVN dropped vbn by 0.88 V in 0.2 us and the Miller capacitors carried the step onto undriven outputs.
+     - serious
+     - MCN and MCP (1/0.5 um, on enb) hold outp and outn at vss while en is low, and MVN is 0.42/4 um, so vbn falls over about 2 us. Lowest output -5.5 mV (ff_cold), highest at least 12 mV under vdda; standby at most 151 nA (ff_hot) and wake-up at most 22.3 us (ss_cold) are still met.
+     - en_pulse row (benches/en_pulse.sp) at every corner; standby and wakeup rows
+   * - 39
+     - The bench reference, an ideal 10 uA sink with 10 MOhm across it, held iref at -0.72 V while vdda ramped over 1 ms, and pulled it to -100 V with the pin open.
+     - moderate
+     - The fixture's reference current falls to zero as its pin nears vss, and follows en. On a 1 ms ramp with en high, iref never went below vss and the output common mode settled 35.0 us (tt) and 55.4 us (ss_cold) after the ramp (doc/design_notes.rst); start-up on the 10 us ramp at most 18.7 us (ss_cold).
+     - startup row at every corner; the 1 ms ramp runs in the design notes
+   * - 40
+     - The start-up timer is reset only by en, so a vdda dip with en held high does not restart it.
+     - minor
+     - Not fixed. After a dip to 0.8 V for 20 us the common mode is back in 123.7 us (tt) and 139.3 us (ss_cold), 14.9 us at ff_hot, where the timer fires again; the vdda domain has no level that tells the dip from normal operation at ss_cold. The chip's sequencer must pulse en after a brown-out; the item stands in signoff/pending as vdda_dip.
+     - the dip runs at tt, ss_cold and ff_hot in doc/design_notes.rst
+   * - 41
+     - PSRR 89.6 dB on the worst sample, with about two thirds of the ripple entering elsewhere than vcm_ref.
+     - moderate
+     - A budget by path on the worst sample (tt, sample 2, 92.47 dB before this change): the vcm_ref divider alone 90.5 dB, the tail current through vbp 96.6 dB partly cancelling it, M8 108.8 dB, the rest 118.4 dB (doc/design_notes.rst). No circuit change; the worst of 40 samples now reads 93.07 dB.
+     - psrr and psrr_filtered rows; the budget in the design notes
+   * - 42
+     - res_xhigh_po makes no noise in .noise, so the 9.6 MOhm filter resistor was silent in every noise run.
+     - minor
+     - A noise run with a plain resistor of each filter segment's nominal value beside the segment: 0.02 nV/rtHz on the worst PSRR samples, nothing without mismatch (doc/design_notes.rst).
+     - noise row; the run in the design notes
+   * - 43
+     - signoff runs no antenna rule, and the bypass gate band read a metal2 ratio near 400 on MBY's gate.
+     - serious
+     - Every gate band of the error amplifier's row ends at its last gate (core worst metal2 ratio 277 of 400). tools/antenna.py checks the kit's ratios on every drawn GDS, with known-answer cases of a long stub on a small gate, half the stub, and the stub with a diode; pending row antenna ('tool:').
+     - tests/test_antenna.py in ``make test``: 0 violations on fg_core, fg_inswitch, fg_outmux and fg_servo
+   * - 44
+     - outn's band in the bottom channel ran 82.6 um against outp's 57 um: 1067.4 against 1051.3 fF.
+     - minor
+     - The output bands are mirrored about the centre line, and the pair's tail risers cross each output band twice: 1069.4 against 1065.0 fF (0.41 %). RSN and RSP stay mirrored about the divider's centre, 22.8 um right of the core's centre line, since the error amplifier takes the left of the loop band.
+     - tests/test_wireloads.py: outputs to vbn and each output's total within 1 %
+   * - 45
+     - The own capm.10 check counted only straddling edges, so a MIM wholly over a diffusion gave no marker.
+     - minor
+     - Every overlap of a MIM with nwell, diff, tap, poly, li1 or met1 counts as well.
+     - tests/test_capm10.py: a diffusion under the whole MIM and two islands under one; 0 markers on fg_core and fg_servo, no MIM in fg_inswitch and fg_outmux
+   * - 46
+     - Once the leaves have layout keys, faults that patch only a schematic change nothing that the chain simulates.
+     - serious
+     - switch_width, mux_polarity and servo_polarity patch the schematic and the layout script alike, and rebuild netlist and GDS. fg_inswitch's script also carries a layout fault (the bridge switches' drains swapped).
+     - faults check in signoff/preamp.toml, preamp_inswitch.toml and preamp_outmux.toml, with every leaf extracted
+   * - 47
+     - The switch-width fault was caught only while the rest of the noise stayed near 5.8 nV/rtHz at ss_hot.
+     - moderate
+     - The project's own row switch_noise in signoff/preamp_inswitch.toml, at most 2.0 nV/rtHz on the switches' added noise (1.40 worst, ss_hot; goal 1.5), is the fault's target. With the fault the model's switch term reads 2.97 nV/rtHz at tt and 5.35 at ss_hot (0.85 and 1.40 without).
+     - faults check of signoff/preamp_inswitch.toml

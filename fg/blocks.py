@@ -102,15 +102,26 @@ def pair(devices):
 
 
 def loads(devices):
-    """Load devices by output: nfet_01v8 from outp or outn to vss, gate elsewhere."""
-    sides = {"outp": [], "outn": []}
+    """Load devices by output: nfet_01v8 from outp or outn to vss, on the gate net that carries the
+    most width. The power-down clamps join the same nets, on a gate of their own."""
+    candidates = []
     for device in devices:
         if device.kind != "nfet_01v8" or len(device.nets) != 4:
             continue
         drain, gate, source, _ = device.nets
-        for output in sides:
+        for output in ("outp", "outn"):
             if {drain, source} == {output, "vss"} and gate not in ("outp", "outn", "vss"):
-                sides[output].append(device)
+                candidates.append((output, gate, device))
+    sides = {"outp": [], "outn": []}
+    if not candidates:
+        return sides
+    widths = {}
+    for _, gate, device in candidates:
+        widths[gate] = widths.get(gate, 0.0) + device.size("w")
+    widest = max(widths, key=widths.get)
+    for output, gate, device in candidates:
+        if gate == widest:
+            sides[output].append(device)
     return sides
 
 

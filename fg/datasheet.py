@@ -18,14 +18,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # configuration's "*" entry. cmloop builds the core from fg_amp, fg_cmfb and fg_bias, which
 # signoff leaves as schematics even where fg_core itself is extracted.
 NETLISTS = {
-    "preamp": {"*": "extracted core, schematic switches and mux",
-               "chain": "extracted core, schematic switches and mux, controller RTL",
-               "testpath": "extracted core, schematic switches and mux, controller RTL",
-               "cmloop": "schematic subcells",
+    "preamp": {"*": "every leaf extracted",
+               "chain": "every leaf extracted, controller RTL",
+               "testpath": "every leaf extracted, controller RTL",
+               "cmloop": "core from schematic subcells with extracted wire loads, other leaves extracted",
                "model": "model", "logic": "RTL", "flow": "routed controller"},
     "preamp_core": {"*": "extracted core alone"},
 }
-EXTRACTED_CELL = "fg_core"
+EXTRACTED_CELLS = {"preamp": ("fg_core", "fg_inswitch", "fg_outmux", "fg_servo"), "preamp_core": ("fg_core",)}
 
 
 class DatasheetError(ValueError):
@@ -157,16 +157,17 @@ def limit_text(spec):
 
 
 def netlist_label(config, bench, configuration):
-    """Netlist of a bench's figures; an extracted label needs the drawn cell's layout in the configuration."""
+    """Netlist of a bench's figures; an extracted label needs the drawn cells' layouts in the configuration."""
     if config not in NETLISTS:
         raise DatasheetError(f"no netlist mapping for configuration {config}")
     label = NETLISTS[config].get(bench, NETLISTS[config]["*"])
-    if label.startswith("extracted"):
+    if "extracted" in label:
         library = configuration.get("library", {})
-        drawn = bool(library.get("layout")) or any(
-            cell.get("name") == EXTRACTED_CELL and cell.get("layout") for cell in configuration.get("cell", []))
-        if not drawn:
-            raise DatasheetError(f"{config}: {EXTRACTED_CELL} has no layout key, so the core is not extracted")
+        for name in EXTRACTED_CELLS[config]:
+            drawn = bool(library.get("layout")) or any(
+                cell.get("name") == name and cell.get("layout") for cell in configuration.get("cell", []))
+            if not drawn:
+                raise DatasheetError(f"{config}: {name} has no layout key, so it is not extracted")
     return label
 
 

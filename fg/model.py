@@ -372,7 +372,6 @@ SERVO_HZ = 5e3  # Gm / C and Gf: well above the loop's corner, well below the ch
 SERVO_GATES = ("vi", "vm")  # the integrator's output and its mid reference, the steer pair's gates
 STEER_PROBES = {"inp": "steer_p", "inn": "steer_n"}
 STEP_START = ["reset", "optran 0 1 0 1u 1m 20u", "op"]
-EXTRACTED_SWAP = "build/netlist/fg_core.spice=build/extracted/fg_core.spice"
 
 
 @dataclasses.dataclass
@@ -388,21 +387,23 @@ class Servo:
 
 
 def steer_tail(devices):
-    """The steer's tail: the pfet whose drain feeds, through one resistor each, the pair gated by vi and vm."""
+    """The steer's tail: the pfet fingers whose drains feed, through one resistor each, the pair
+    gated by vi and vm (a drawn cell has each as many fingers)."""
     pair = [device for device in devices
             if device.kind.startswith("pfet") and len(device.nets) == 4 and device.nets[1] in SERVO_GATES]
-    if sorted(device.nets[1] for device in pair) != sorted(SERVO_GATES):
-        raise ModelError("fg_servo: no single steer pair gated by vi and vm")
-    sources = {device.nets[2] for device in pair}
+    if sorted({device.nets[1] for device in pair}) != sorted(SERVO_GATES):
+        raise ModelError("fg_servo: no steer pair gated by vi and vm")
+    sources = {device.nets[2] for device in pair} | {device.nets[0] for device in pair}
     tails = set()
     for device in devices:
         if device.kind.startswith("res") and len(set(device.nets[:2]) & sources) == 1:
             tails |= set(device.nets[:2]) - sources
     found = [device for device in devices
-             if device.kind.startswith("pfet") and len(device.nets) == 4 and device.nets[0] in tails]
-    if len(tails) != 1 or len(found) != 1:
-        raise ModelError("fg_servo: no single tail device above the steer pair's resistors")
-    return found[0]
+             if device.kind.startswith("pfet") and len(device.nets) == 4 and tails & {device.nets[0], device.nets[2]}
+             and device.nets[1] not in SERVO_GATES]
+    if len(tails) != 1 or not found:
+        raise ModelError("fg_servo: no single tail net above the steer pair's resistors")
+    return found
 
 
 def probed_top(top_text, ports, top="first_gauge"):
@@ -436,7 +437,7 @@ def probed_top(top_text, ports, top="first_gauge"):
     return "\n".join(lines) + "\n"
 
 
-def servo_deck(header, netlists, top, instance, queries, tail_query):
+def servo_deck(header, netlists, top, instance, queries, tail_queries):
     """Servo off: the operating point and A0; servo on: Gm / C, Gf, the tail and each side's steer noise."""
     vi, vm = (f"v(xfg.{instance}.{node})" for node in SERVO_GATES)
     steer_p, steer_n = (f"v(xfg.{probe})" for probe in STEER_PROBES.values())
@@ -450,7 +451,7 @@ def servo_deck(header, netlists, top, instance, queries, tail_query):
              *[f"print {query}" for query in queries],
              f"ac lin 1 {blocks.SIGNAL_HZ:g} {blocks.SIGNAL_HZ:g}",
              "let servo_a0 = mag(v(outp) - v(outn))", 'echo "servo_a0 = $&servo_a0"',
-             "alterparam servo_on=1", *STEP_START, f"print {tail_query}",
+             "alterparam servo_on=1", *STEP_START, *[f"print {query}" for query in tail_queries],
              f"ac lin 1 {SERVO_HZ:g} {SERVO_HZ:g}",
              "let servo_vout = mag(v(outp) - v(outn))", f"let servo_vc = mag({vi} - {vm})",
              f"let servo_steer = mag({steer_p} - {steer_n}) / 2",
@@ -500,7 +501,7 @@ def load_swing(values, chain):
     return 2 * min(margins)
 
 
-def servo_fit(values, echoed, chain, tail_query):
+def servo_fit(values, echoed, chain, tail_queries):
     """Servo parameters from the servo run's printed values.
 
     Gm / C = 2 pi f0 |vi - vm| / |outp - outn| and Gf = |i(inp) - i(inn)| / 2 / |vi - vm| at f0.
@@ -516,7 +517,7 @@ def servo_fit(values, echoed, chain, tail_query):
     servo = Servo(a0=echoed["servo_a0"],
                   gm_over_c=2 * math.pi * SERVO_HZ * echoed["servo_vc"] / echoed["servo_vout"],
                   gf=echoed["servo_steer"] / echoed["servo_vc"],
-                  tail=abs(values[tail_query]),
+                  tail=sum(abs(values[query]) for query in tail_queries),
                   steer_noise=echoed["servo_noise_d"] / math.sqrt(2),
                   side_noise=math.sqrt((echoed["servo_noise_p"] ** 2 + echoed["servo_noise_n"] ** 2) / 2),
                   swing=load_swing(values, chain))
@@ -538,33 +539,33 @@ def servo_model(header, netlists, folder):
     if "fg_servo" not in cells or not instance:
         raise ModelError("no fg_servo in the netlists or in the top")
     ports, devices = cells["fg_servo"]
-    tail = steer_tail(devices)
-    tail_query = f"@{blocks.mosfet(chain.path(instance, tail), tail)}[id]"
+    tail_queries = [f"@{blocks.mosfet(chain.path(instance, tail), tail)}[id]" for tail in steer_tail(devices)]
     queries = blocks.operating_queries(chain)
     top = folder / "top_probed.spice"
     top.write_text(probed_top(top_text, ports))
-    (folder / "servo.sp").write_text(servo_deck(header, netlists, top, instance, queries, tail_query))
+    (folder / "servo.sp").write_text(servo_deck(header, netlists, top, instance, queries, tail_queries))
     try:
         log = blocks.ngspice("servo.sp", folder)
-        values = blocks.printed_values(log, [*queries, tail_query])
+        values = blocks.printed_values(log, [*queries, *tail_queries])
     except BlockError as error:
         raise ModelError(f"servo run: {error}") from None
     bad = [query for query, value in values.items() if not math.isfinite(value)]
     if bad:
         raise ModelError(f"servo run: non-finite {bad[0]}")
-    return servo_fit(values, servo_values(log), chain, tail_query)
+    return servo_fit(values, servo_values(log), chain, tail_queries)
 
 
 def servo_transistors(folder, corner="tt"):
-    """The transistors' figures from the benches, with the extracted core: corner, noise share, input ranges."""
+    """The transistors' figures from the benches, with the leaves extracted: corner, noise share, input ranges."""
     folder = pathlib.Path(folder)
     try:
-        corners = runs.simulate("benches/servo_range.sp", ["servo_corner_hz"], corner=corner,
-                                swaps=[EXTRACTED_SWAP], folder=folder / "servo_range", every=True)
-        share = runs.simulate("benches/servo_noise.sp", ["servo_share_nv"], corner=corner,
-                              swaps=[EXTRACTED_SWAP], folder=folder / "servo_noise")
-        ranges = runs.simulate("benches/input_range.sp", ["range_off_mv", "range_on_mv"], corner=corner,
-                               swaps=[EXTRACTED_SWAP], folder=folder / "input_range")
+        decks = {name: f"benches/{name}.sp" for name in ("servo_range", "servo_noise", "input_range")}
+        corners = runs.simulate(decks["servo_range"], ["servo_corner_hz"], corner=corner, every=True,
+                                swaps=runs.extracted_swaps(decks["servo_range"]), folder=folder / "servo_range")
+        share = runs.simulate(decks["servo_noise"], ["servo_share_nv"], corner=corner,
+                              swaps=runs.extracted_swaps(decks["servo_noise"]), folder=folder / "servo_noise")
+        ranges = runs.simulate(decks["input_range"], ["range_off_mv", "range_on_mv"], corner=corner,
+                               swaps=runs.extracted_swaps(decks["input_range"]), folder=folder / "input_range")
     except runs.RunError as error:
         raise ModelError(str(error)) from None
     # servo_range prints the zero-offset corner first
@@ -629,7 +630,7 @@ def bench():
 
 
 def report(samples_path, folder):
-    """make model: NEMI at tt on the extracted core, and the yield of the mismatch run's samples."""
+    """make model: NEMI at tt with every leaf extracted, and the yield of the mismatch run's samples."""
     sys.path.insert(0, str(blocks.ROOT / "tools"))
     import sim
 
@@ -638,17 +639,14 @@ def report(samples_path, folder):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(sim.header(entry, entry["vdd"], entry["temp"], 0))
-    netlists = [blocks.ROOT / "build" / "extracted" / "fg_core.spice",
-                blocks.ROOT / "build" / "netlist" / "fg_inswitch.spice",
-                blocks.ROOT / "build" / "netlist" / "fg_outmux.spice",
-                blocks.ROOT / "build" / "netlist" / "fg_servo.spice"]
+    netlists = [blocks.ROOT / "build" / "extracted" / f"{cell}.spice" for cell in runs.DRAWN]
     p, transistors, transistor_gain, chain, values = model_run(header, netlists, folder,
                                                                entry["temp"] + ZERO_CELSIUS)
     mismatch_header = folder / "mismatch_header.spice"
     mismatch_header.write_text(sim.header(entry, entry["vdd"], entry["temp"], 1))
     coefficients, offset_3sigma = offset(p, chain, values, mismatch_header, folder)
 
-    print("model at tt, fg_core extracted, fg_inswitch, fg_outmux and fg_servo schematic")
+    print("model at tt, every leaf extracted")
     print(describe(p, transistors, transistor_gain))
     error = percent_error(input_noise(p, blocks.SIGNAL_HZ), transistors)
     print(f"  noise error against the transistors {error:+.3f} %")
@@ -662,7 +660,7 @@ def report(samples_path, folder):
     servo = servo_model(header, netlists, folder / "servo")
     servo_figures = servo_transistors(folder, "tt")
     print("offset servo at tt, zero bridge offset: model beside the transistors "
-          "(benches servo_range, servo_noise and input_range, fg_core extracted)")
+          "(benches servo_range, servo_noise and input_range, every leaf extracted)")
     print(describe_servo(servo, p.bridge_resistance, servo_figures))
 
     limits = {row["name"]: row for row in tomllib.loads(sim.LIMITS.read_text())["spec"]}

@@ -10,8 +10,27 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
+# The drawn leaves, each simulated from its extraction where a run asks for the layout
+DRAWN = ("fg_core", "fg_inswitch", "fg_outmux", "fg_servo")
+
+
 class RunError(RuntimeError):
     pass
+
+
+def extracted_swaps(deck):
+    """Swaps that put every drawn leaf's extraction where the deck includes its schematic; a missing
+    extraction raises."""
+    lines = (ROOT / deck).read_text().splitlines()
+    swaps = []
+    for cell in DRAWN:
+        schematic, extracted = f"build/netlist/{cell}.spice", f"build/extracted/{cell}.spice"
+        if [".include", schematic] not in [line.split()[:2] for line in lines]:
+            continue
+        if not (ROOT / extracted).is_file():
+            raise RunError(f"no {extracted}; make extract builds it")
+        swaps.append(f"{schematic}={extracted}")
+    return swaps
 
 
 def every_value(text, names):

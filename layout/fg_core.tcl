@@ -15,203 +15,11 @@ drc off
 load fg_core
 box 0 0 0 0
 
-# drawing primitives
-proc ongrid {value} { expr {round($value * 200.0) / 200.0} }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [ongrid [expr {min($x1, $x2)}]]um [ongrid [expr {min($y1, $y2)}]]um \
-        [ongrid [expr {max($x1, $x2)}]]um [ongrid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc place {name device x y params} {
-    box values 0 0 0 0
-    set defaults [sky130::${device}_defaults]
-    foreach {key value} $params { dict set defaults $key $value }
-    magic::gencell sky130::$device $name {*}$defaults
-    # centre on x y
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [ongrid [expr {$x - [magic::i2u [expr {($x1 + $x2) / 2.0}]]}]]
-    set dy [ongrid [expr {$y - [magic::i2u [expr {($y1 + $y2) / 2.0}]]}]]
-    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
-    if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    return [list [magic::i2u $x1] [magic::i2u $y1] [magic::i2u $x2] [magic::i2u $y2]]
-}
-
-# stripes
-# Bands (metal2) and risers (metal3) are kept by net, and via2 is put wherever a band meets a
-# riser of its own net, so a crossing of two nets needs no care.
-set bands {}
-set risers {}
-proc band {net x1 x2 y1 y2} {
-    rect metal2 $x1 $y1 $x2 $y2
-    lappend ::bands [list $net [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2]
-}
-proc riser {net x1 y1 x2 y2} {
-    rect metal3 $x1 $y1 $x2 $y2
-    lappend ::risers [list $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-}
-# a riser 0.6 um wide centred on x
-proc line {net x y1 y2 {half 0.3}} { riser $net [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
-
-# metal1 drop into a band
-# A via1 narrower than 0.26 um cuts nothing, and via.5a wants metal1 past it, so drops are 0.26 wide.
-proc drop {x y extent {half 0.13}} {
-    lassign $extent low high
-    rect metal1 [expr {$x - $half}] [expr {min($y, $low - 0.1)}] [expr {$x + $half}] [expr {max($y, $high + 0.1)}]
-    rect via1 [expr {$x - 0.13}] [expr {$low + 0.07}] [expr {$x + 0.13}] [expr {$high - 0.07}]
-}
-
-# MOS row
-# One generator cell holds a whole row; the wiring decides which finger belongs to which device.
-# columns gives the net of each source/drain column, gates the net of each finger. Gate contacts
-# sit on one side only, so that columns can leave by the other side to bands beyond the row.
-proc mos {name device w l x y side columns gates ring column_bands gate_bands {offset 0}} {
-    set fingers [llength $gates]
-    set pitch [expr {$l + 0.29}]
-    if {[string match *pfet* $device]} { set contact 0.32; set shift 0.18 } else { set contact 0.275; set shift 0.155 }
-    set dir [expr {$side eq "top" ? 1 : -1}]
-    set params [list w $w l $l nf $fingers guard 1 viagl 100 viagr 100 topc [expr {$dir > 0}] botc [expr {$dir < 0}]]
-    lassign [place $name $device $x [expr {$y + $dir * $shift}] $params] x1 y1 x2 y2
-    set column_x {}
-    for {set k 0} {$k <= $fingers} {incr k} { lappend column_x [expr {$x + ($k - $fingers / 2.0) * $pitch}] }
-    set bar [expr {$y + $dir * ($w / 2.0 + $contact)}]
-
-    # columns
-    foreach cx $column_x net $columns {
-        if {[dict exists $column_bands $net]} { drop $cx $y [dict get $column_bands $net] }
-    }
-
-    # guard ring
-    foreach ring_x [list [expr {$x1 + 0.265}] [expr {$x2 - 0.265}]] {
-        drop $ring_x [expr {($y1 + $y2) / 2.0}] [dict get $column_bands $ring]
-    }
-
-    # gate bars
-    for {set f 0} {$f < $fingers} {} {
-        set net [lindex $gates $f]
-        set first $f
-        while {$f < $fingers && [lindex $gates $f] eq $net} { incr f }
-        set last [expr {$f - 1}]
-        rect metal1 [expr {[lindex $column_x $first] + 0.165}] [expr {$bar - $dir * 0.115}] \
-            [expr {[lindex $column_x $f] - 0.165}] [expr {$bar + $dir * 0.4}]
-        # A column on the bar's net joins it, unless a bar of another net lies 0.05 um beside it.
-        for {set k $first} {$k <= $f} {incr k} {
-            if {[lindex $columns $k] ne $net} continue
-            if {($k == $first && $first > 0) || ($k == $f && $f < $fingers)} continue
-            set cx [lindex $column_x $k]
-            rect metal1 [expr {$cx - 0.115}] $y [expr {$cx + 0.115}] $bar
-            rect metal1 [expr {$cx - 0.2}] [expr {$bar - $dir * 0.115}] [expr {$cx + 0.2}] [expr {$bar + $dir * 0.4}]
-        }
-        if {![dict exists $gate_bands $net]} continue
-        for {set g $first} {$g <= $last} {incr g} {
-            set gx [expr {([lindex $column_x $g] + [lindex $column_x [expr {$g + 1}]]) / 2.0 + $offset}]
-            drop $gx $bar [dict get $gate_bands $net] 0.15
-        }
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-# resistor arrays
-# Segments of one generator cell sit 0.83 um apart; links of metal1 join them end to end.
-set arrays [dict create]
-proc resistors {name device l x y count} {
-    place $name $device $x $y [list l $l nx $count guard 0]
-    dict set ::arrays $name [dict create x $x y $y l $l count $count]
-}
-proc segment {name i} {
-    set a [dict get $::arrays $name]
-    expr {[dict get $a x] + ($i - ([dict get $a count] - 1) / 2.0) * 0.83}
-}
-proc segment_end {name side} {
-    set a [dict get $::arrays $name]
-    expr {[dict get $a y] + ($side eq "top" ? 1 : -1) * ([dict get $a l] / 2.0 + 1.0)}
-}
-proc chain {name first count {side top}} {
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set end [segment_end $name [expr {($i % 2 == 0) == ($side eq "top") ? "top" : "bottom"}]]
-        set left [segment $name [expr {$first + $i}]]
-        rect metal1 [expr {$left - 0.125}] [expr {$end - 0.3}] [expr {$left + 0.955}] [expr {$end + 0.3}]
-    }
-}
-proc tap {name i side extent} { drop [segment $name $i] [segment_end $name $side] $extent 0.15 }
-
-# dummy segments: both ends to vss, so they carry no current and LVS drops them
-proc dummy_segment {name i side extent} {
-    tap $name $i $side $extent
-    set x [segment $name $i]
-    set outside [expr {$i ? $x + 0.55 : $x - 0.55}]
-    foreach end {top bottom} {
-        set y [segment_end $name $end]
-        rect metal1 [expr {$x + ($i ? -0.15 : 0.15)}] [expr {$y - 0.3}] [expr {$outside + ($i ? 0.15 : -0.15)}] [expr {$y + 0.3}]
-    }
-    rect metal1 [expr {$outside - 0.15}] [expr {[segment_end $name bottom] - 0.3}] \
-        [expr {$outside + 0.15}] [expr {[segment_end $name top] + 0.3}]
-}
-
-# MIM capacitor
-# Placed by the centre of its capm, w across and l up. The top plate leaves over its top edge by a
-# metal4 handle to a metal3 riser 1.34 um clear of capm (capm.11), on the side away from the
-# generator's bottom-plate contact. The bottom plate meets a metal3 stub beyond that contact.
-# mirror 1 turns the cell sideways, so the contact and stub face left and the riser right.
-# Returns the top plate riser's x and the stub's left and right x.
-proc mim {name w l x y net stub_net stub_from stub_to {mirror 0}} {
-    set shift [expr {$mirror ? -0.73 : 0.73}]
-    place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x + $shift}] $y [list w $w l $l]
-    if {$mirror} {
-        select cell $name
-        sideways
-        select clear
-    }
-    set top [expr {$y + $l / 2.0}]
-    set side [expr {$mirror ? 1 : -1}]
-    set edge [expr {$x + $side * $w / 2.0}]
-    set riser_x [expr {$edge + $side * 1.64}]
-    # top plate handle
-    set handle [expr {$edge - $side * 0.5}]
-    rect metal4 $handle [expr {$top - 1.0}] [expr {$handle - $side * 2.0}] [expr {$top + 1.5}]
-    rect metal4 [expr {$riser_x + $side * 0.3}] [expr {$top + 0.9}] [expr {$handle - $side * 2.0}] [expr {$top + 1.5}]
-    rect via3 [expr {$riser_x - 0.2}] [expr {$top + 1.0}] [expr {$riser_x + 0.2}] [expr {$top + 1.4}]
-    # bottom plate stub
-    set far [expr {$x - $side * ($w / 2.0 + 1.6)}]
-    riser $stub_net $far $stub_from [expr {$far - $side * 2.4}] $stub_to
-    return [list $riser_x [expr {min($far, $far - $side * 2.4)}] [expr {max($far, $far - $side * 2.4)}]]
-}
+source layout/draw.tcl
 
 # vss ring
-# A p-tap strip with its li, and a metal1 strip on mcon beside it, all round the core; its outer
-# edge sits at x = -/+ring.
+# The ring's outer edge sits at x = -/+ring.
 set ring 104.6
-proc ring_side {x1 y1 x2 y2 outward} {
-    # x1 y1 x2 y2 is the strip, 1.3 um across; the tap takes the 0.6 on the outward side
-    if {$outward in {left right}} {
-        set out [expr {$outward eq "left" ? $x1 : $x2}]
-        set in [expr {$outward eq "left" ? 1 : -1}]
-        rect psd $out $y1 [expr {$out + $in * 0.6}] $y2
-        rect psc [expr {$out + $in * 0.215}] [expr {$y1 + 1.6}] [expr {$out + $in * 0.385}] [expr {$y2 - 1.6}]
-        rect locali $x1 $y1 $x2 $y2
-        rect mcon [expr {$out + $in * 0.93}] [expr {$y1 + 1.6}] [expr {$out + $in * 1.1}] [expr {$y2 - 1.6}]
-        rect metal1 [expr {$out + $in * 0.8}] $y1 [expr {$out + $in * 1.23}] $y2
-    } else {
-        set out [expr {$outward eq "bottom" ? $y1 : $y2}]
-        set in [expr {$outward eq "bottom" ? 1 : -1}]
-        rect psd $x1 $out $x2 [expr {$out + $in * 0.6}]
-        rect psc [expr {$x1 + 1.6}] [expr {$out + $in * 0.215}] [expr {$x2 - 1.6}] [expr {$out + $in * 0.385}]
-        rect locali $x1 $y1 $x2 $y2
-        rect mcon [expr {$x1 + 1.6}] [expr {$out + $in * 0.93}] [expr {$x2 - 1.6}] [expr {$out + $in * 1.1}]
-        rect metal1 $x1 [expr {$out + $in * 0.8}] $x2 [expr {$out + $in * 1.23}]
-    }
-}
-# a vss band ending on the ring's metal1, on the side of x
-proc ring_tie {x y1 y2} {
-    set m [expr {($x < 0 ? -1 : 1) * ($::ring - 1.015)}]
-    rect via1 [expr {$m - 0.13}] [expr {$y1 + 0.07}] [expr {$m + 0.13}] [expr {$y2 - 0.07}]
-    rect metal1 [expr {$m - 0.215}] [expr {$y1 - 0.1}] [expr {$m + 0.215}] [expr {$y2 + 0.1}]
-}
 
 set left -103.4
 
@@ -346,8 +154,9 @@ set well [expr {41 * 2.29 + 0.835}]
 rect nwell -$well [expr {$edge + 0.5}] $well [expr {$edge + 3.0}]
 
 # tail risers from M5's tail band to both rows
+# They run on across the lower row's outp band, so each output band is crossed twice.
 foreach x {-50.0 -10.0 10.0 50.0} {
-    riser tail [expr {$x - 0.5}] [expr {[lindex [dict get $pair lower tail] 0] + 0.2}] \
+    riser tail [expr {$x - 0.5}] [expr {[lindex [dict get $pair lower outp] 0] - 0.2}] \
         [expr {$x + 0.5}] [expr {[lindex [dict get $source tail] 1] - 0.2}]
 }
 
@@ -430,7 +239,7 @@ dummy_segment filt 0 bottom [dict get $channel vss]
 dummy_segment filt 53 bottom [dict get $channel vss]
 
 # error amplifier and switches
-# From the left: MVS, MVN, MBY; M9 and M10 as A A B B with a dummy at each end; M8 and MDS;
+# From the left: MVS, MBY; M9 and M10 as A A B B with a dummy at each end; M8 and MDS;
 # M6 and M7 as A B B A in one n-well on etail, a dummy finger on s6 at each end.
 set a_y [expr {$channel_top + 2.9}]
 set a_gate [dict create \
@@ -441,7 +250,6 @@ set a_gate [dict create \
     bypass    [list [expr {$a_y + 6.4}] [expr {$a_y + 6.9}]] \
     emir      [list [expr {$a_y + 7.2}] [expr {$a_y + 7.7}]]]
 mos mvs sky130_fd_pr__nfet_01v8 0.42 0.5 -100.6 $a_y top {vcm_sense vss} {enb} vss $channel $a_gate
-mos mvn sky130_fd_pr__nfet_01v8 1 0.5 -97.6 $a_y top {vbn vss} {enb} vss $channel $a_gate
 mos mby sky130_fd_pr__nfet_01v8 1 0.15 -94.6 $a_y top {vtap vcm_ref} {bypass} vss $channel $a_gate
 mos m9_m10 sky130_fd_pr__nfet_01v8 1 4 -78.2 $a_y top \
     {vss vss emir vss vbn vss vss} {vss emir emir emir emir vss} vss $channel $a_gate
@@ -454,7 +262,11 @@ mos m7 sky130_fd_pr__pfet_01v8_lvt 2 4 -34.3 $a_y top {vbn s7 vbn} {vcm_ref vcm_
 set m6b [mos m6b sky130_fd_pr__pfet_01v8_lvt 2 4 -22.6 $a_y top {emir s6 s6} {vcm_sense s6} etail $channel $a_gate]
 rect nwell [lindex $m6a 0] [lindex $m6a 1] [lindex $m6b 2] [lindex $m6b 3]
 
-foreach net {vbp vcm_sense vcm_ref enb bypass emir} { band $net $left -20.0 {*}[dict get $a_gate $net] }
+# Each gate band ends at its last gate, so that no band is a long antenna on a small gate.
+dict for {net extent} {vbp {-102.1 -59.5} vcm_sense {-77.2 -24.3} vcm_ref {-72.5 -31.8} enb {-101.2 -55.0} \
+                       bypass {-100.3 -94.3} emir {-85.0 -51.2}} {
+    band $net {*}$extent {*}[dict get $a_gate $net]
+}
 
 # CR3, 30 x 16 um over the field above the error amplifier, under CR1 and on its vcm_ref riser
 set cr3_y [expr {[lindex [dict get $a_gate emir] 1] + 10.2}]
@@ -466,8 +278,8 @@ line emir -51.5 [expr {[lindex [dict get $channel emir] 0] - 0.1}] [expr {[linde
 
 # channel bands
 dict for {net extent} {vtap {-95.5 60.0} vcm_ref {-95.5 101.9} vcm_sense {-101.2 76.2} outn {-90.6 -8.0} \
-                       outp {33.6 90.6} dtop {-57.2 8.6} etail {-62.6 -11.3} s6 {-50.6 -14.6} s7 {-35.0 -8.8} \
-                       vbn {-98.2 1.2} emir {-83.0 -21.0} vdda {-103.2 -55.2}} {
+                       outp {8.0 90.6} dtop {-57.2 8.6} etail {-62.6 -11.3} s6 {-50.6 -14.6} s7 {-35.0 -8.8} \
+                       vbn {-99.4 1.2} emir {-83.0 -21.0} vdda {-103.2 -55.2}} {
     band $net {*}$extent {*}[dict get $channel $net]
 }
 band vss -104.2 104.2 {*}[dict get $channel vss]
@@ -489,6 +301,27 @@ foreach cap [list $csn $csp] {
     riser vcm_sense [lindex $cap 1] [expr {[lindex [dict get $channel vcm_sense] 0] - 0.1}] [lindex $cap 2] [expr {$mim_top - 9.9}]
 }
 
+# power-down clamps
+# MCN and MCP hold outn and outp at vss while en is low, mirrored under CSN and CSP; MVN takes vbn
+# down beside them. Their enb band runs under the MIMs on metal2, which capm.10 allows.
+set clamp_y [expr {$mim_top - 26.8}]
+set clamp_gate [dict create enb [list [expr {$clamp_y + 3.2}] [expr {$clamp_y + 3.7}]]]
+set clamp [dict create vss [list [expr {$clamp_y - 3.4}] [expr {$clamp_y - 2.9}]] \
+                       outn [list [expr {$clamp_y - 4.2}] [expr {$clamp_y - 3.7}]] \
+                       outp [list [expr {$clamp_y - 4.2}] [expr {$clamp_y - 3.7}]] \
+                       vbn [list [expr {$clamp_y - 5.0}] [expr {$clamp_y - 4.5}]]]
+mos mvn sky130_fd_pr__nfet_01v8 0.42 4 -95.0 $clamp_y top {vbn vss} {enb} vss $clamp $clamp_gate
+mos mcn sky130_fd_pr__nfet_01v8 1 0.5 -84.0 $clamp_y top {outn vss} {enb} vss $clamp $clamp_gate
+mos mcp sky130_fd_pr__nfet_01v8 1 0.5 84.0 $clamp_y top {vss outp} {enb} vss $clamp $clamp_gate
+band enb -101.2 84.6 {*}[dict get $clamp_gate enb]
+band vss -104.2 -81.0 {*}[dict get $clamp vss]
+band vss 81.0 104.2 {*}[dict get $clamp vss]
+foreach x {-104 104} { ring_tie $x {*}[dict get $clamp vss] }
+band outn -91.0 -82.6 {*}[dict get $clamp outn]
+band outp 82.6 91.0 {*}[dict get $clamp outp]
+band vbn -99.4 -96.0 {*}[dict get $clamp vbn]
+line vbn -98.9 [expr {[lindex [dict get $channel vbn] 0] - 0.1}] [expr {[lindex [dict get $clamp vbn] 1] + 0.1}]
+
 # edge risers: vdda, vbp, enb and bypass from the tail band down to the loop band
 set edge_bottom [expr {[lindex [dict get $channel vdda] 0] - 0.1}]
 line vdda -102.7 $edge_bottom [expr {[lindex [dict get $source vdda] 1] - 0.2}]
@@ -506,19 +339,7 @@ ring_side -$ring [expr {$ring_bottom - 1.3}] [expr {1.3 - $ring}] $ring_top left
 ring_side [expr {$ring - 1.3}] [expr {$ring_bottom - 1.3}] $ring $ring_top right
 
 
-# via2
-foreach r $risers {
-    lassign $r net rx1 ry1 rx2 ry2
-    foreach b $bands {
-        lassign $b name bx1 by1 bx2 by2
-        if {$name ne $net} continue
-        set x1 [expr {max($rx1, $bx1) + 0.1}]
-        set x2 [expr {min($rx2, $bx2) - 0.1}]
-        set y1 [expr {max($ry1, $by1) + 0.1}]
-        set y2 [expr {min($ry2, $by2) - 0.1}]
-        if {$x2 - $x1 >= 0.28 && $y2 - $y1 >= 0.28} { rect via2 $x1 $y1 $x2 $y2 }
-    }
-}
+via2_crossings
 
 # ports
 foreach {name layer x y} [list \

@@ -1,37 +1,18 @@
 """Known-answer tests of tools/capm10.py, run through the KLayout interpreter."""
-import json
-import os
 import pathlib
 import random
-import shutil
 import subprocess
-import tempfile
+import sys
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
+from gds_cases import GeneratedLayouts, interpreter  # noqa: E402
+
 SCRIPT = ROOT / "tools" / "capm10.py"
-CORE = ROOT / "build" / "layout" / "fg_core.gds"
-PYTHON = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
-
-# Writes one GDS per case; a case maps cell names to their shapes (layer, datatype, box in um) and instances.
-GENERATOR = """
-import json
-import sys
-
-import klayout.db as db
-
-folder, cases = sys.argv[1], json.loads(sys.argv[2])
-for name, cells in cases.items():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    made = {cell: layout.create_cell(cell) for cell in cells}
-    for cell, content in cells.items():
-        for layer, datatype, box in content.get("shapes", []):
-            made[cell].shapes(layout.layer(layer, datatype)).insert(db.DBox(*box))
-        for child, x, y in content.get("instances", []):
-            made[cell].insert(db.DCellInstArray(made[child].cell_index(), db.DTrans(x, y)))
-    layout.write(f"{folder}/{name}.gds")
-"""
+LAYOUTS = ROOT / "build" / "layout"
+# drawn cells, and whether each holds a MIM
+CELLS = {"fg_core": True, "fg_inswitch": False, "fg_outmux": False, "fg_servo": True}
 
 CONVERTER = """
 import sys
@@ -57,6 +38,8 @@ CASES = {
     "field": flat(),
     "met2_plate": flat((69, 20, (-1, -1, 11, 11))),
     "diff_straddle": flat((65, 20, (8, 3, 12, 7))),
+    "diff_under_whole": flat((65, 20, (-1, -1, 11, 11))),
+    "two_diff_islands": flat((65, 20, (1, 1, 3, 3)), (65, 20, (6, 6, 8, 8))),
     "pins": flat((67, 16, INSIDE), (68, 16, INSIDE)),
     "labels_and_vias": flat((67, 5, INSIDE), (67, 44, INSIDE), (68, 5, INSIDE), (68, 44, INSIDE)),
     "all_layers": flat(*[(*pair, INSIDE) for pair in LAYERS.values()]),
@@ -69,29 +52,13 @@ CASES = {
 }
 
 
-def interpreter():
-    if shutil.which(PYTHON) is None:
-        raise AssertionError(f"no KLayout interpreter at {PYTHON}; set PYTHON_EXE")
-    return PYTHON
-
-
 def check(path):
     return subprocess.run([interpreter(), str(SCRIPT), str(path)], capture_output=True, text=True, timeout=120)
 
 
-class GeneratedLayouts(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        cls.folder = pathlib.Path(tempfile.mkdtemp(prefix="capm10_"))
-        run = subprocess.run([interpreter(), "-c", GENERATOR, str(cls.folder), json.dumps(CASES)],
-                             capture_output=True, text=True, timeout=120)
-        if run.returncode:
-            shutil.rmtree(cls.folder)
-            raise AssertionError(f"layout generator failed:\n{run.stderr}")
-
-    @classmethod
-    def tearDownClass(cls):
-        shutil.rmtree(cls.folder)
+class CapmLayouts(GeneratedLayouts):
+    CASES = CASES
+    PREFIX = "capm10_"
 
     def markers(self, path):
         run = check(path)
@@ -107,9 +74,15 @@ class GeneratedLayouts(unittest.TestCase):
         return self.markers(self.folder / f"{name}.gds")
 
 
-class KnownAnswers(GeneratedLayouts):
+class KnownAnswers(CapmLayouts):
     def test_diff_inside_gives_its_four_edges(self):
-        self.assertEqual(self.case("diff_inside"), {"capm10_markers": 4, "diff": 4})
+        self.assertEqual(self.case("diff_inside"), {"capm10_markers": 5, "diff": 4, "diff_overlap": 1})
+
+    def test_diff_under_the_whole_mim_is_one_overlap(self):
+        self.assertEqual(self.case("diff_under_whole"), {"capm10_markers": 1, "diff_overlap": 1})
+
+    def test_each_overlap_counts(self):
+        self.assertEqual(self.case("two_diff_islands"), {"capm10_markers": 10, "diff": 8, "diff_overlap": 2})
 
     def test_field_only_is_clean(self):
         self.assertEqual(self.case("field"), {"capm10_markers": 0})
@@ -118,25 +91,28 @@ class KnownAnswers(GeneratedLayouts):
         self.assertEqual(self.case("met2_plate"), {"capm10_markers": 0})
 
     def test_straddling_diff_keeps_its_three_inner_edges(self):
-        self.assertEqual(self.case("diff_straddle"), {"capm10_markers": 3, "diff": 3})
+        self.assertEqual(self.case("diff_straddle"), {"capm10_markers": 4, "diff": 3, "diff_overlap": 1})
 
     def test_every_layer_is_checked(self):
         for name in LAYERS:
             with self.subTest(layer=name):
-                self.assertEqual(self.case(f"{name}_inside"), {"capm10_markers": 4, name: 4})
+                self.assertEqual(self.case(f"{name}_inside"),
+                                 {"capm10_markers": 5, name: 4, f"{name}_overlap": 1})
 
     def test_markers_add_up_over_layers(self):
-        self.assertEqual(self.case("all_layers"), {"capm10_markers": 24, **{name: 4 for name in LAYERS}})
+        expected = {key: value for name in LAYERS for key, value in ((name, 4), (f"{name}_overlap", 1))}
+        self.assertEqual(self.case("all_layers"), {"capm10_markers": 30, **expected})
 
     def test_wildcard_datatypes(self):
-        self.assertEqual(self.case("pins"), {"capm10_markers": 8, "li1": 4, "met1": 4})
+        self.assertEqual(self.case("pins"), {"capm10_markers": 10, "li1": 4, "li1_overlap": 1,
+                                             "met1": 4, "met1_overlap": 1})
         self.assertEqual(self.case("labels_and_vias"), {"capm10_markers": 0})
 
     def test_shapes_in_child_cells(self):
-        self.assertEqual(self.case("hierarchy"), {"capm10_markers": 4, "diff": 4})
+        self.assertEqual(self.case("hierarchy"), {"capm10_markers": 5, "diff": 4, "diff_overlap": 1})
 
 
-class Failures(GeneratedLayouts):
+class Failures(CapmLayouts):
     def assertFails(self, path):
         run = check(path)
         self.assertNotEqual(run.returncode, 0, run.stdout)
@@ -168,12 +144,20 @@ class Failures(GeneratedLayouts):
                 self.assertFails(self.folder / f"{name}.gds")
 
 
-class DrawnCore(unittest.TestCase):
-    def test_core_has_no_markers(self):
-        self.assertTrue(CORE.is_file(), f"{CORE} is missing; make layout builds it")
-        run = check(CORE)
-        self.assertEqual(run.returncode, 0, run.stderr)
-        self.assertTrue(run.stdout == "capm10_markers = 0\n", f"capm.10 markers on the drawn core:\n{run.stdout}")
+class DrawnCells(unittest.TestCase):
+    def test_no_markers(self):
+        for cell, has_mim in CELLS.items():
+            with self.subTest(cell=cell):
+                path = LAYOUTS / f"{cell}.gds"
+                self.assertTrue(path.is_file(), f"{path} is missing; make layout builds it")
+                run = check(path)
+                if has_mim:
+                    self.assertEqual(run.returncode, 0, run.stderr)
+                    self.assertEqual(run.stdout, "capm10_markers = 0\n", f"capm.10 markers on {cell}")
+                else:
+                    # The tool refuses a layout without capm, which is what a cell without a MIM must give.
+                    self.assertNotEqual(run.returncode, 0, run.stdout)
+                    self.assertIn("has no capm", run.stderr)
 
 
 if __name__ == "__main__":

@@ -158,7 +158,18 @@ class ServoRuns(unittest.TestCase):
         return blocks.subcircuits(text)["fg_servo"]
 
     def test_tail_by_topology(self):
-        self.assertEqual(model.steer_tail(self.cell()[1]).name, "xmt")
+        self.assertEqual([device.name for device in model.steer_tail(self.cell()[1])], ["xmt"])
+
+    def test_tail_of_a_drawn_cell_is_every_finger(self):
+        # an extraction lists each finger, and its drain and source in either order
+        text = SERVO_CELL.replace("XMT tf vbp vdda vdda sky130_fd_pr__pfet_01v8 L=4 W=800 nf=40",
+                                  "X1 tf vbp vdda vdda sky130_fd_pr__pfet_01v8 L=4 W=20\n"
+                                  "X2 vdda vbp tf vdda sky130_fd_pr__pfet_01v8 L=4 W=20")
+        text = text.replace("XMFB inn vm sfb vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=16",
+                            "X3 inn vm sfb vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=10\n"
+                            "X4 sfb vm inn vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=10\n"
+                            "X5 sfb sfb sfb vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=10")
+        self.assertEqual([device.name for device in model.steer_tail(self.cell(text)[1])], ["x1", "x2"])
 
     def test_no_pair_or_tail_fails(self):
         for text in (SERVO_CELL.replace("inn vm sfb", "inn vq sfb"), SERVO_CELL.replace("XMT tf", "XMT tq")):
@@ -201,7 +212,7 @@ class ServoRuns(unittest.TestCase):
     def test_fit_by_hand(self):
         chain = blocks.find_chain((CASES / "model_chain.spice").read_text(), blocks.TOP.read_text())
         servo = model.servo_fit(self.values(chain), model.servo_values(SERVO_LOG), chain,
-                                "@m.xfg.xservo.xmt.msky130_fd_pr__pfet_01v8[id]")
+                                ["@m.xfg.xservo.xmt.msky130_fd_pr__pfet_01v8[id]"])
         self.assertAlmostEqual(servo.gm_over_c, 62.832, places=3)
         self.assertAlmostEqual(servo.gf * 1e6, 100.0)
         self.assertAlmostEqual(servo.tail * 1e6, 60.0)
@@ -215,16 +226,16 @@ class ServoRuns(unittest.TestCase):
         log = SERVO_LOG.replace("servo_noise_gain_d = 6e-06", "servo_noise_gain_d = 6.1e-06")
         with self.assertRaises(ModelError):
             model.servo_fit(self.values(chain), model.servo_values(log), chain,
-                            "@m.xfg.xservo.xmt.msky130_fd_pr__pfet_01v8[id]")
+                            ["@m.xfg.xservo.xmt.msky130_fd_pr__pfet_01v8[id]"])
 
     def test_fit_refuses_no_headroom(self):
         chain = blocks.find_chain((CASES / "model_chain.spice").read_text(), blocks.TOP.read_text())
         with self.assertRaises(ModelError):
             model.servo_fit(self.values(chain, vds=(0.5, 0.2)), model.servo_values(SERVO_LOG), chain,
-                            "@m.xfg.xservo.xmt.msky130_fd_pr__pfet_01v8[id]")
+                            ["@m.xfg.xservo.xmt.msky130_fd_pr__pfet_01v8[id]"])
 
     def test_deck_starts_each_noise_run_afresh(self):
-        deck = model.servo_deck("header.spice", ["cells.spice"], "top.spice", "xservo", ["@q[gm]"], "@t[id]")
+        deck = model.servo_deck("header.spice", ["cells.spice"], "top.spice", "xservo", ["@q[gm]"], ["@t[id]"])
         self.assertIn(".options sparse", deck)
         self.assertIn("set num_threads=1", deck)
         runs = deck.split("\nnoise ")
@@ -250,6 +261,31 @@ class ServoRuns(unittest.TestCase):
         self.assertIn("model 3.536 nV/rtHz, transistors 3.400 nV/rtHz", text)
         self.assertIn("input range: servo off model 4.00 mV", text)
         self.assertIn("servo on model 64.0 mV, transistors 55.0 mV", text)
+
+
+class LoadFinder(unittest.TestCase):
+    """The loads share the outputs with the power-down clamps; the widest gate net is the loads'."""
+
+    def device(self, name, drain, gate, width):
+        return blocks.Device(name, (drain, gate, "vss", "vss"), "sky130_fd_pr__nfet_01v8", (("w", str(width)),))
+
+    def test_clamps_are_not_loads_in_either_order(self):
+        loads = [self.device("m3", "outn", "vbn", 224), self.device("m4", "outp", "vbn", 224)]
+        clamps = [self.device("mcn", "outn", "enb", 1), self.device("mcp", "outp", "enb", 1)]
+        for devices in (loads + clamps, clamps + loads):
+            found = blocks.loads(devices)
+            self.assertEqual([d.name for d in found["outn"]], ["m3"])
+            self.assertEqual([d.name for d in found["outp"]], ["m4"])
+
+    def test_width_not_count_picks_the_loads(self):
+        # eight fingers of the loads against sixteen narrow clamp fingers
+        loads = [self.device(f"l{i}", "outp" if i % 2 else "outn", "vbn", 28) for i in range(8)]
+        clamps = [self.device(f"c{i}", "outp" if i % 2 else "outn", "enb", 0.5) for i in range(16)]
+        found = blocks.loads(clamps + loads)
+        self.assertEqual(len(found["outp"]) + len(found["outn"]), 8)
+
+    def test_no_loads(self):
+        self.assertEqual(blocks.loads([]), {"outp": [], "outn": []})
 
 
 class Band(unittest.TestCase):

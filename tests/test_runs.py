@@ -13,8 +13,12 @@ import sim  # noqa: E402
 import sweep  # noqa: E402
 from fg import runs  # noqa: E402
 
-# mismatch sample of the known-answer test mode case: its input offset is 0.53 mV at tt
-OFFSET_SEED = 161
+# mismatch sample of the known-answer test mode case: its input offset is -0.51 mV at tt, every leaf extracted
+OFFSET_SEED = 270
+# Listed miss: seed 161 was this case's sample while only fg_core was extracted; with every leaf
+# extracted, its mismatch draws changed and its shorted offset is 0.19 mV, under the 0.5 mV that
+# the case needs. It stays in as an expected failure.
+MISSED_OFFSET_SEED = 161
 
 
 class Values(unittest.TestCase):
@@ -142,10 +146,10 @@ class MakeTargets(unittest.TestCase):
             self.assertGreater(extracted, 0, name)
             self.assertLess(abs(extracted / schematic - 1), 0.05, name)
 
-    def test_testmode_through_the_controller(self):
+    def check_testmode(self, seed):
         # One mismatch sample with a clear offset, so the shorted offset over the gain must
         # meet the null read at test_out. A hung co-simulation must fail here, not stall CI.
-        out = self.make("testmode", f"SEED={OFFSET_SEED}", timeout=300)
+        out = self.make("testmode", f"SEED={seed}", timeout=300)
         readings = [line.split() for line in out.splitlines() if line.startswith(("outp ", "outn "))]
         self.assertEqual([row[:2] for row in readings], [["outp", "1010_1001"], ["outn", "1010_1010"]])
         for row in readings:
@@ -160,10 +164,17 @@ class MakeTargets(unittest.TestCase):
         null = re.search(rf"drive mode null: test_in at {number} mV", out)
         total = re.search(rf"null plus input-referred offset: {number} mV, within the tolerance of {number} mV", out)
         self.assertTrue(output and offset and null and total, out)
-        self.assertGreaterEqual(abs(float(offset.group(1))), 0.5, f"seed {OFFSET_SEED} lost its offset\n{out}")
+        self.assertGreaterEqual(abs(float(offset.group(1))), 0.5, f"seed {seed} lost its offset\n{out}")
         self.assertAlmostEqual(float(offset.group(1)), float(output.group(1)) / 10 ** (float(offset.group(2)) / 20),
                                delta=2e-4)
         self.assertAlmostEqual(float(null.group(1)), -float(offset.group(1)), delta=float(total.group(2)))
+
+    def test_testmode_through_the_controller(self):
+        self.check_testmode(OFFSET_SEED)
+
+    @unittest.expectedFailure
+    def test_testmode_listed_miss_seed_161(self):
+        self.check_testmode(MISSED_OFFSET_SEED)
 
 
 class RootFiles(unittest.TestCase):

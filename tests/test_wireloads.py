@@ -91,7 +91,8 @@ class Coupling(unittest.TestCase):
 
 
 class DrawnCore(unittest.TestCase):
-    """The drawn core's outputs couple alike to vbn, the Miller capacitors' common plate."""
+    """The drawn core's outputs couple alike to vbn, the Miller capacitors' common plate, and carry
+    the same total capacitance."""
 
     def test_outputs_couple_alike_to_vbn(self):
         extracted = ROOT / "build" / "extracted" / "fg_core.spice"
@@ -101,6 +102,13 @@ class DrawnCore(unittest.TestCase):
         outn = wireloads.coupling(text, "fg_core", "outn", "vbn")
         self.assertLessEqual(wireloads.imbalance(outp, outn), 0.01,
                              f"outp to vbn {outp * 1e15:.2f} fF, outn to vbn {outn * 1e15:.2f} fF")
+
+    def test_outputs_carry_alike(self):
+        extracted = ROOT / "build" / "extracted" / "fg_core.spice"
+        self.assertTrue(extracted.is_file(), f"{extracted} is missing; make netlist extracts it")
+        total = wireloads.totals(extracted.read_text(), "fg_core", ["outp", "outn"])
+        self.assertLessEqual(wireloads.imbalance(total["outp"], total["outn"]), 0.01,
+                             f"outp {total['outp'] * 1e15:.1f} fF, outn {total['outn'] * 1e15:.1f} fF")
 
 if __name__ == "__main__":
     unittest.main()

@@ -1,4 +1,5 @@
-"""Counts the markers of the MIM rule capm.10: capm must not straddle nwell, diff, tap, poly, li1 or met1."""
+"""Counts the markers of the MIM rule capm.10: capm must not straddle nwell, diff, tap, poly, li1 or met1,
+nor lie over them in part or whole."""
 import sys
 
 import klayout.db as db
@@ -54,10 +55,13 @@ capm = region(layout, top, *CAPM)
 if capm.is_empty():
     fail(f"{path} has no capm ({CAPM[0]}/{CAPM[1]}) under {top.name}")
 
-# Edges, not polygons: the kit's deck codes the rule as the edges of capm AND layer off the capm edges.
+# The kit's deck codes the rule as the edges of capm AND layer off the capm edges, which misses a
+# layer under the whole MIM, so each overlap also counts once.
 counts = {}
 for name, layer, datatype in LAYERS:
-    counts[name] = ((capm & region(layout, top, layer, datatype)).edges() - capm.edges()).count()
+    overlap = capm & region(layout, top, layer, datatype)
+    counts[name] = (overlap.edges() - capm.edges()).count()
+    counts[f"{name}_overlap"] = overlap.count()
 
 print(f"capm10_markers = {sum(counts.values())}")
 for name, count in counts.items():

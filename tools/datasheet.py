@@ -16,15 +16,13 @@ sys.path.insert(0, str(ROOT))
 from fg import datasheet  # noqa: E402
 from fg.datasheet import DatasheetError  # noqa: E402
 from fg.measure import MeasureError, column, read_wrdata  # noqa: E402
-from fg.runs import RunError, run_all  # noqa: E402
+from fg.runs import RunError, extracted_swaps, run_all  # noqa: E402
 
 COMMAND = "make datasheet"
 DOC = ROOT / "doc"
 WORK = ROOT / "build" / "datasheet"
 SIGNOFF = ROOT / "build" / "signoff" / "preamp"
 LIMITS = ROOT / "signoff" / "preamp.limits.toml"
-SCHEMATIC_CORE = "build/netlist/fg_core.spice"
-EXTRACTED_CORE = "build/extracted/fg_core.spice"
 TONE = 22.5e3
 NOISE_CORNERS = ["tt", "ss_hot"]
 DATA = {"benches/ac_sweep.sp": "ac_sweep.txt", "benches/noise_spectrum.sp": "noise_spectrum.txt"}
@@ -49,7 +47,7 @@ def save(figure, name):
 
 def sweep_jobs(corners):
     jobs = [{"deck": "benches/ac_sweep.sp", "names": ["gain_db"], "corner": corner,
-             "swaps": [f"{SCHEMATIC_CORE}={EXTRACTED_CORE}"], "folder": WORK / f"ac_{corner}"}
+             "swaps": extracted_swaps("benches/ac_sweep.sp"), "folder": WORK / f"ac_{corner}"}
             for corner in corners]
     jobs += [{"deck": "benches/noise_spectrum.sp", "names": ["vn_nv"], "corner": corner,
               "folder": WORK / f"noise_{corner}"} for corner in NOISE_CORNERS]
@@ -58,7 +56,7 @@ def sweep_jobs(corners):
 
 def servo_jobs(corners):
     return [{"deck": SERVO_SWEEP, "names": SERVO_NAMES, "corner": corner, "every": True,
-             "swaps": [f"{SCHEMATIC_CORE}={EXTRACTED_CORE}"], "folder": WORK / f"servo_{corner}"}
+             "swaps": extracted_swaps(SERVO_SWEEP), "folder": WORK / f"servo_{corner}"}
             for corner in corners]
 
 
@@ -85,7 +83,7 @@ def gain_plot(corners, spec, printed, values):
     axes.axvline(TONE, color="gray", linestyle=":", linewidth=1)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain, outp - outn over bridge EMF (dB)")
-    axes.set_title("Differential gain of the whole chain, core extracted")
+    axes.set_title("Differential gain of the whole chain, every leaf extracted")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
     figure.tight_layout()
@@ -118,7 +116,7 @@ def noise_plot(spot):
     panels[0].set_ylabel("input-referred noise (nV/rtHz)")
     handles, labels = panels[0].get_legend_handles_labels()
     figure.legend(handles, labels, loc="lower center", ncol=5, fontsize=8, frameon=False)
-    figure.suptitle("Amplifier input noise and device shares, core schematic", fontsize=11)
+    figure.suptitle("Amplifier input noise and device shares, leaves from their schematics", fontsize=11)
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     save(figure, "datasheet_noise.png")
 
@@ -149,7 +147,7 @@ def offset_plot(spec, values):
     axes.set_xlim(spec["min"] - 1, spec["max"] + 1)
     axes.set_xlabel("input-referred offset (mV)")
     axes.set_ylabel("samples")
-    axes.set_title(f"Offset of {len(samples)} mismatch samples at tt, core extracted")
+    axes.set_title(f"Offset of {len(samples)} mismatch samples at tt, every leaf extracted")
     axes.legend(fontsize=8, loc="upper left")
     figure.tight_layout()
     save(figure, "datasheet_offset.png")
@@ -206,7 +204,7 @@ def servo_plot(corners, results, spec):
         axes.grid(True, alpha=0.3)
     panels[0].set_ylabel("gain at 22.5 kHz (dB)")
     panels[1].legend(fontsize=8, loc="lower center")
-    figure.suptitle("Gain against DC bridge offset, core extracted", fontsize=11)
+    figure.suptitle("Gain against DC bridge offset, every leaf extracted", fontsize=11)
     figure.tight_layout()
     save(figure, "datasheet_servo.png")
 

@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
-"""Gain and noise of the whole chain at one corner, with the core extracted beside the core as drawn in xschem."""
+"""Gain and noise of the whole chain at one corner, with every drawn leaf extracted beside the leaves as drawn in xschem."""
 import argparse
 import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from fg.runs import RunError, add_point_arguments, run_all  # noqa: E402
+from fg.runs import RunError, add_point_arguments, extracted_swaps, run_all  # noqa: E402
 
-SCHEMATIC = "build/netlist/fg_core.spice"
-EXTRACTED = "build/extracted/fg_core.spice"
 FIGURES = {"benches/ac.sp": ["gain_db", "vcm_error_mv"], "benches/noise.sp": ["vn_nv"]}
 
 
@@ -18,10 +16,12 @@ def main():
     add_point_arguments(parser)
     args = parser.parse_args()
 
-    if not (ROOT / EXTRACTED).is_file():
-        sys.exit(f"ext-sim: no {EXTRACTED}; run make layout extract first")
+    try:
+        extracted = sorted({swap for deck in FIGURES for swap in extracted_swaps(deck)})
+    except RunError as error:
+        sys.exit(f"ext-sim: {error}")
     point = {key: value for key, value in vars(args).items() if value is not None}
-    views = {"schematic": [], "extracted": [f"{SCHEMATIC}={EXTRACTED}"]}
+    views = {"schematic": [], "extracted": extracted}
     jobs = [{"deck": deck, "names": names, "swaps": swaps, **point}
             for swaps in views.values() for deck, names in FIGURES.items()]
     try:
@@ -34,7 +34,7 @@ def main():
         view = "extracted" if job["swaps"] else "schematic"
         table[view].update(values)
     where = ", ".join(f"{key} {value}" for key, value in point.items())
-    print(f"whole chain at {where}: core from its schematic and from its extraction")
+    print(f"whole chain at {where}: every leaf from its schematic and from its extraction")
     print(f"{'figure':<14}{'schematic':>11}{'extracted':>11}")
     for names in FIGURES.values():
         for name in names:

@@ -1,4 +1,4 @@
-# Renders the drawn core's GDS to a small PNG with the kit's layer colours.
+# Renders a drawn cell's GDS to a small PNG with the kit's layer colours.
 import os
 import sys
 

@@ -7,10 +7,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from fg.measure import MeasureError, null_agreement  # noqa: E402
-from fg.runs import RunError, add_point_arguments, simulate  # noqa: E402
+from fg.runs import RunError, add_point_arguments, extracted_swaps, simulate  # noqa: E402
 
 DECK = "benches/testpath.sp"
-SWAP = "build/netlist/fg_core.spice=build/extracted/fg_core.spice"
 NAMES = ["output_offset_mv", "null_mv", "reading_outp_db", "reading_outn_db", "reading_diff_db",
          "normal_outp_db", "normal_outn_db", "error_pct", "diff_error_pct"]
 
@@ -22,12 +21,14 @@ def main():
     parser.add_argument("--minutes", type=float, default=10)
     args = parser.parse_args()
 
-    if not (ROOT / SWAP.split("=")[1]).is_file():
-        sys.exit("testmode: no extracted core; run make layout extract first")
+    try:
+        swaps = extracted_swaps(DECK)
+    except RunError as error:
+        sys.exit(f"testmode: {error}")
     point = {key: value for key, value in vars(args).items() if value is not None}
     folder = ROOT / "build" / "testmode" / (f"{args.corner}_seed{args.seed}" if args.seed else args.corner)
     try:
-        found = simulate(DECK, NAMES, swaps=[SWAP], folder=folder, post=["testpath"],
+        found = simulate(DECK, NAMES, swaps=swaps, folder=folder, post=["testpath"],
                          every=True, **point)
     except RunError as error:
         sys.exit(f"testmode: {error}")
@@ -40,7 +41,7 @@ def main():
 
     where = ", ".join(f"{key} {value}" for key, value in point.items() if key not in ("minutes", "seed"))
     sample = f"mismatch seed {args.seed}" if args.seed else "no mismatch"
-    print(f"test mode through fg_testctl at {where}, core extracted, {sample}")
+    print(f"test mode through fg_testctl at {where}, every leaf extracted, {sample}")
     print(f"inputs shorted (command 1010_0101, then 1010_0110): output offset "
           f"{found['output_offset_mv'][0]:.4f} mV, outp minus outn read at test_out")
     print(f"input-referred shorted offset: {offset:.4f} mV over the pads' differential gain of "

@@ -152,15 +152,26 @@ C {lab_pin.sym} 620 1140 0 1 {name=ln51b lab=vdda}
 C {lab_pin.sym} 580 1140 0 0 {name=ln51c lab=enb}
 C {lab_pin.sym} 620 1170 0 0 {name=ln51d lab=dtop}
 T {2/0.5: 3 kOhm on, 1 mV off vcm_ref; opens the divider} 650 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=MVN L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=MVN L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1250 0 0 {name=ln57a lab=vbn}
 C {lab_pin.sym} 620 1280 0 1 {name=ln57b lab=vss}
 C {lab_pin.sym} 580 1280 0 0 {name=ln57c lab=enb}
 C {lab_pin.sym} 620 1310 0 0 {name=ln57d lab=vss}
-T {holds the loads off} 650 1270 0 0 0.2 0.2 {}
+T {0.42/4: holds the loads off, and lets vbn down over about 2 us so the Miller capacitors put no step on the outputs} 650 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1420 0 0 {name=MVS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1390 0 0 {name=ln63a lab=vcm_sense}
 C {lab_pin.sym} 620 1420 0 1 {name=ln63b lab=vss}
 C {lab_pin.sym} 580 1420 0 0 {name=ln63c lab=enb}
 C {lab_pin.sym} 620 1450 0 0 {name=ln63d lab=vss}
 T {takes both outputs to vss through the sense resistors} 650 1410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1560 0 0 {name=MCP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1530 0 0 {name=ln64a lab=outp}
+C {lab_pin.sym} 620 1560 0 1 {name=ln64b lab=vss}
+C {lab_pin.sym} 580 1560 0 0 {name=ln64c lab=enb}
+C {lab_pin.sym} 620 1590 0 0 {name=ln64d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1700 0 0 {name=MCN L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1670 0 0 {name=ln65a lab=outn}
+C {lab_pin.sym} 620 1700 0 1 {name=ln65b lab=vss}
+C {lab_pin.sym} 580 1700 0 0 {name=ln65c lab=enb}
+C {lab_pin.sym} 620 1730 0 0 {name=ln65d lab=vss}
+T {1/0.5: hold outp and outn at vss in power-down, about 2 kOhm against the Miller and junction currents of an en edge} 650 1620 0 0 0.2 0.2 {}

@@ -89,19 +89,6 @@ C {lab_pin.sym} 1020 150 0 1 {name=lref45 lab=ref_n}
 C {lab_pin.sym} 1020 120 0 1 {name=lref46 lab=vss}
 T {W=4: a few hundred Ohm, small against Rref} 1150 100 0 0 0.2 0.2 {}
 T {No decoupling capacitor: inp and inn put 35 to 70 pF of gate on vtref in every mode that uses it.} 1000 200 0 0 0.2 0.2 {}
-T {Wire loads} 1700 -700 0 0 0.2 0.2 {}
-C {capa.sym} 1700 -600 0 0 {name=Cwire_inp m=1 value=30f lvs_ignore=open}
-C {lab_pin.sym} 1700 -630 0 1 {name=l42 lab=inp}
-C {lab_pin.sym} 1700 -570 0 1 {name=l43 lab=vss}
-T {wire estimate} 1730 -620 0 0 0.2 0.2 {}
-C {capa.sym} 1700 -480 0 0 {name=Cwire_inn m=1 value=30f lvs_ignore=open}
-C {lab_pin.sym} 1700 -510 0 1 {name=l44 lab=inn}
-C {lab_pin.sym} 1700 -450 0 1 {name=l45 lab=vss}
-T {wire estimate} 1730 -500 0 0 0.2 0.2 {}
-C {capa.sym} 1700 -360 0 0 {name=Cwire_vtref m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 1700 -390 0 1 {name=l46 lab=vtref}
-C {lab_pin.sym} 1700 -330 0 1 {name=l47 lab=vss}
-T {wire estimate} 1730 -380 0 0 0.2 0.2 {}
 T {Select buffers and gate drivers} 0 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=Mbuffer_bridge_p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l48 lab=vddd}

@@ -85,10 +85,6 @@ C {lab_pin.sym} 880 800 0 0 {name=l46 sig_type=std_logic lab=outn_off}
 C {lab_pin.sym} 920 830 2 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 800 2 0 {name=l48 sig_type=std_logic lab=vss}
 T {W=1: strong, turns M7 off fast} 1020 785 0 0 0.25 0.25 {}
-C {capa.sym} 1800 0 0 0 {name=C1 m=1 value=30f lvs_ignore=open}
-C {lab_pin.sym} 1800 -30 2 0 {name=l49 sig_type=std_logic lab=test_out}
-C {lab_pin.sym} 1800 30 2 0 {name=l50 sig_type=std_logic lab=vss}
-T {wire load estimate: test_out runs to the pad} 1830 -20 0 0 0.25 0.25 {}
 T {Select pull-downs and PMOS gate drivers} 0 920 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=Mpullup_disable_outp L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 2 0 {name=l51 sig_type=std_logic lab=vddd}

@@ -457,3 +457,24 @@ C {lab_pin.sym} 2780 -400 0 0 {name=l302 lab=actb}
 C {lab_pin.sym} 2820 -370 0 1 {name=l303 lab=vm}
 C {lab_pin.sym} 2820 -400 0 1 {name=l304 lab=vss}
 T {reset to mid with act low; L=4 keeps its leakage at ff_hot to pA} 2860 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -300 0 0 {name=MOSA L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -330 0 1 {name=l305 lab=sia}
+C {lab_pin.sym} 2780 -300 0 0 {name=l306 lab=actb}
+C {lab_pin.sym} 2820 -270 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 2820 -300 0 1 {name=l308 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -200 0 0 {name=MOSB L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -230 0 1 {name=l309 lab=sib}
+C {lab_pin.sym} 2780 -200 0 0 {name=l310 lab=actb}
+C {lab_pin.sym} 2820 -170 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 2820 -200 0 1 {name=l312 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -100 0 0 {name=MOKA L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -130 0 1 {name=l313 lab=ska}
+C {lab_pin.sym} 2780 -100 0 0 {name=l314 lab=actb}
+C {lab_pin.sym} 2820 -70 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 2820 -100 0 1 {name=l316 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MOKB L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l317 lab=skb}
+C {lab_pin.sym} 2780 0 0 0 {name=l318 lab=actb}
+C {lab_pin.sym} 2820 30 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 2820 0 0 1 {name=l320 lab=vss}
+T {hold the integrator's sources at vss with act low, so RDEG and RB never float} 2860 -310 0 0 0.2 0.2 {}
