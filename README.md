@@ -75,7 +75,7 @@ The offset servo's rows are the project's own too, in the same configuration, me
 | settling of outp - outn to 1 mV with +-50 mV of offset, from power-up and after 1 ms of short mode (servo_settle, pending) | at most 5 ms | 5.56 ms | ss_hot | 3.91 to 4.51 ms |
 | vdda current with -50 mV and with +50 mV of offset (servo_supply) | at most 450 uA | 442.1 uA | tt | 442.1 uA |
 
-Two rows are missed and stand in `signoff/pending`, each after three recorded attempts (doc/design_notes.rst, Offset servo): the noise with 50 mV of offset, where the unbalanced steer hands the noise of its tail, which mirrors the core's bias, to one input, and the settling at ss_cold and ss_hot, where the loop's corner with 50 mV of offset falls to 74 to 161 Hz. With the servo off, the chain's gain falls 1 dB at 1.87 mV of bridge offset at tt (benches/input_range.sp, both signs; `make model` prints it); with the servo on, at 55 mV.
+Two rows are missed and stand in `signoff/pending`, each after three recorded attempts (doc/design_notes.rst, Offset servo): the noise with 50 mV of offset, where the unbalanced steer hands the noise of its tail, which mirrors the core's bias, to one input, and the settling at ss_cold and ss_hot, where the loop's corner with 50 mV of offset falls to 74 to 134 Hz. With the servo off, the chain's gain falls 1 dB at 1.87 mV of bridge offset at tt (benches/input_range.sp, both signs; `make model` prints it); with the servo on, at 55 mV.
 
 The binding gain and noise rows, with every leaf from its schematic beside its extraction, were made by `make layout ext-sim CORNER=<corner>`:
 
@@ -154,7 +154,7 @@ On a fresh clone, `make test` builds everything from source (netlists, the four 
 | `make layout ext-sim` | draws the blocks, extracts them and reruns gain and noise of the whole chain with every leaf extracted, beside the schematics (`CORNER`, `VDD` and `TEMP` as for `make sim`) |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges |
 | `make devices` | device figures and noise shares at the five corners |
-| `make testmode` | production test through fg_testctl in one transient with the core extracted: shorts the inputs and prints the output offset read at test_out, nulls test_in in drive mode, drives a tone from test_in and reads each mux channel at test_out against the normal path (`CORNER`, `VDD` and `TEMP` as for `make sim`) |
+| `make testmode` | production test through fg_testctl in one transient with every leaf extracted: shorts the inputs and prints the output offset read at test_out, nulls test_in in drive mode, drives a tone from test_in and reads each mux channel at test_out against the normal path (`CORNER`, `VDD` and `TEMP` as for `make sim`) |
 | `make logic` | the self-checking bench and the reset test of fg_testctl in Icarus, printing failures and reset_unknowns |
 | `make flow` | the stock OpenROAD flow of fg_testctl on sky130hd into build/flow, printing route violations and the worst setup and hold slack at the slow and fast Liberty corners with a 5% derate |
 | `make model` | the model at tt: NEMI, noise and gain against the transistors, offset, the low-supply yield from the mismatch samples, and the offset servo's corner, noise share and the input range with the servo off and on, each beside the transistors' figure |
