@@ -10,10 +10,11 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests"))
 from gds_cases import GeneratedLayouts, interpreter  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from fg import runs  # noqa: E402
 
 SCRIPT = ROOT / "tools" / "antenna.py"
 LAYOUTS = ROOT / "build" / "layout"
-CELLS = ("fg_core", "fg_inswitch", "fg_outmux", "fg_servo")
 
 # An NMOS with a 1 x 0.15 um gate, its poly led up to a contact stack that ends on metal2.
 GATE = [(65, 20, (0, 0, 1, 1)), (66, 20, (0.425, -0.2, 0.575, 2.0)), (66, 20, (0.3, 2.0, 0.7, 2.4)),
@@ -119,13 +120,16 @@ class KnownAnswers(GeneratedLayouts):
 
 class DrawnCells(unittest.TestCase):
     def test_no_violations(self):
-        paths = [LAYOUTS / f"{cell}.gds" for cell in CELLS]
+        paths = [LAYOUTS / f"{cell}.gds" for cell in runs.DRAWN]
         for path in paths:
             self.assertTrue(path.is_file(), f"{path} is missing; make layout builds it")
         run = check(*paths)
         self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
         for path in paths:
             self.assertIn(f"{path}: 0 violations", run.stdout)
+        # the MIMs' top plates reach metal4 through via3, so both cells must report that step
+        for cell in ("fg_core", "fg_servo"):
+            worst(next(line for line in run.stdout.splitlines() if f"{cell}.gds: " in line), "v3")
 
 
 if __name__ == "__main__":

@@ -20,11 +20,14 @@ STEPS = (("poly", "poly", "allpoly"), ("licon", "allcont", None), ("li", "li", "
          ("v2", "v2", None), ("m3", "m3", "allm3"), ("v3", "v3", None), ("m4", "m4", "allm4"),
          ("v4", "v4", None), ("m5", "m5", "allm5"))
 
-# conductor joins, each with the step that makes it
+POSITION = {step: position for position, (step, _, _) in enumerate(STEPS)}
+
+# conductor joins, each with the step that makes it; every step's layer is in one
 JOINS = (("gate", "poly", "poly"), ("poly", "licon", "licon"), ("diode", "licon", "licon"),
          ("licon", "li", "li"), ("li", "mcon", "mcon"), ("mcon", "m1", "m1"), ("m1", "v1", "v1"),
          ("v1", "m2", "m2"), ("m2", "v2", "v2"), ("v2", "m3", "m3"), ("m3", "v3_m3", "v3"),
-         ("capm", "v3_capm", "v3"), ("v3_m3", "m4", "m4"), ("v3_capm", "m4", "m4"),
+         ("capm", "v3_capm", "v3"), ("v3_m3", "v3", "v3"), ("v3_capm", "v3", "v3"),
+         ("v3_m3", "m4", "m4"), ("v3_capm", "m4", "m4"),
          ("m4", "v4", "v4"), ("v4", "m5", "m5"))
 
 
@@ -106,12 +109,10 @@ def check(path, rules, heights):
             regions[name] = region.dup()
             l2n.register(regions[name], name)
         for first, second, needs in JOINS:
-            if STEPS.index(next(s for s in STEPS if s[0] == needs)) <= position:
+            if POSITION[needs] <= position:
                 l2n.connect(regions[first])
                 l2n.connect(regions[second])
                 l2n.connect(regions[first], regions[second])
-        l2n.connect(regions["gate"])
-        l2n.connect(regions[step])
         l2n.extract_netlist()
         circuit = l2n.netlist().top_circuit()
         if circuit is None:
