@@ -1,7 +1,7 @@
 """Block runs of the model: the chain's devices by model and terminal nets, and one ngspice run of them."""
 import dataclasses
-import os
 import math
+import os
 import pathlib
 import re
 import subprocess

@@ -9,7 +9,7 @@ import tomllib
 
 import numpy as np
 
-from fg import measure
+from fg import measure, runs
 from fg.measure import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -25,7 +25,7 @@ NETLISTS = {
                "model": "model", "logic": "RTL", "flow": "routed controller"},
     "preamp_core": {"*": "extracted core alone"},
 }
-EXTRACTED_CELLS = {"preamp": ("fg_core", "fg_inswitch", "fg_outmux", "fg_servo"), "preamp_core": ("fg_core",)}
+EXTRACTED_CELLS = {"preamp": runs.DRAWN, "preamp_core": ("fg_core",)}
 
 
 class DatasheetError(ValueError):

@@ -495,9 +495,9 @@ def load_swing(values, chain):
     the other rises by as much.
     The extraction may name either channel end the drain, so vds counts by its magnitude.
     """
-    margins = [abs(values[f"@{blocks.mosfet(chain.path(chain.core, device), device)}[vds]"])
-               - abs(values[f"@{blocks.mosfet(chain.path(chain.core, device), device)}[vdsat]"])
-               for members in chain.loads.values() for device in members]
+    elements = [blocks.mosfet(chain.path(chain.core, device), device)
+                for members in chain.loads.values() for device in members]
+    margins = [abs(values[f"@{element}[vds]"]) - abs(values[f"@{element}[vdsat]"]) for element in elements]
     return 2 * min(margins)
 
 

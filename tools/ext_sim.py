@@ -17,12 +17,12 @@ def main():
     args = parser.parse_args()
 
     try:
-        extracted = sorted({swap for deck in FIGURES for swap in extracted_swaps(deck)})
+        views = {"schematic": {deck: [] for deck in FIGURES},
+                 "extracted": {deck: extracted_swaps(deck) for deck in FIGURES}}
     except RunError as error:
         sys.exit(f"ext-sim: {error}")
     point = {key: value for key, value in vars(args).items() if value is not None}
-    views = {"schematic": [], "extracted": extracted}
-    jobs = [{"deck": deck, "names": names, "swaps": swaps, **point}
+    jobs = [{"deck": deck, "names": names, "swaps": swaps[deck], **point}
             for swaps in views.values() for deck, names in FIGURES.items()]
     try:
         results = run_all(jobs)
